@@ -1,0 +1,269 @@
+Design review
+=============
+
+The CDBA runs from a 1.2 V rail. Its current differencing unit is folded, so
+each signal mirror is an nfet pair with both drains at AGND and no pfet sits in
+the signal path. Each input is a flipped voltage follower (FVF) whose loop is
+gain-enhanced, so that little of the input current is lost through the
+follower. The followers and the other gates at mid-rail sit in an isolated
+p-well with a forward body bias to keep VREF below VDD. The buffer is a
+two-stage follower built on the differential FVF of the CDBA dissertation,
+section 3.2. The ``cdba_biased`` block lays out the CDBA and its bias generator
+as one cell, so the CDBA is held to its rows with the real, corner-correlated
+bias. The tables below follow each finding of the plan's review, with the fix
+and the test or run that carries it.
+
+Status
+------
+
+We have built the project skeleton, the compiler's primitives and tiler, and
+two cells of the differencing unit:
+
+- ``cdu_sinks``, the nfet array (MS_p with MCp, MS_n with MCn)
+- ``cdu_sources``, the pfet array (MPB, MI_p, MI_n, MZ)
+
+Both cells pass DRC, LVS and extraction in signoff. No bench exists yet, so no
+figure of the block has been simulated. Most findings are therefore carried by
+a part still to be built, and the last column names that part and the row or
+test that will hold the finding once it exists. Row names are those of the
+locked limits for ``cdba``, ``biasgen`` and ``cdba_biased``.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - O1
+     - A p path folded back through a pfet diode mirror (MPd to MPo) leaves no
+       room for a cascode at sf_cold, where VSG(MPd) exceeds vdd/2. alpha_p
+       stayed between 0.83 and 0.96 for any size that kept bw_p at 20 MHz.
+     - blocker
+     - Folded differencing unit. MCp sinks IB1 + Ip from the n node, the n
+       follower runs at 2 IB1, MCn sinks IB1 + In − Ip from Z, and MZ puts IB1
+       into Z. Each signal mirror then has both drains at AGND.
+     - ``cdu_sinks`` already lays out MS_p/MCp and MS_n/MCn as common-centroid
+       pairs, but alpha is not simulated yet. Rows alpha_p and alpha_n at
+       seven corners, alpha_p_mc and alpha_n_mc over 30 samples, and the
+       sizer's check that the drains of each matched pair sit within 20 mV.
+       All pending until the differencing unit is built.
+   * - O2
+     - With a pull-down copied from M2 and a pull-up copied from M3, both
+       output currents rise as W moves above Z. The buffer loop is positive,
+       and at tt W latched at -0.52 V.
+     - blocker (if built)
+     - Two-stage DFVF follower. Z drives M3, W drives M1, the high-impedance
+       drain of M3 drives the pfet pull-up, and no copy of M2 drives W. Note
+       that this pull-down is still class A (see C2).
+     - The buffer, not built yet. An operating-point test that W follows Z
+       within 5 mV at each corner, a loop-gain bench with at least 45 degrees
+       of phase margin, and rows beta and rout_w.
+   * - O3
+     - Equation 6 of the CDBA dissertation, section 4.2.1, has no
+       single-CDBA network with the output at W or Z, so a bench built that
+       way cannot give the filter.
+     - major
+     - The ``allpass`` bench uses R1 from the input to N, C1 from the input to
+       Z, R3 from Z to AGND, R2 from the input to X and C2 from W to X, with P
+       unused and the output at X. Node analysis gives equation 6.
+     - The ``allpass`` bench, not built yet. Its ideal CDBA model must give
+       1.061 MHz within 0.5% and 0 dB within 0.05 dB before the transistor run
+       counts. Rows allpass_f0 and allpass_gain.
+   * - O4
+     - Fed by its own generator, the CDBA follows IBIAS, which reaches
+       12.3 uA at ff_hot with low resistors and 14 uA at its limit. The supply
+       current then grows to 300 to 343 uA. At 7.8 uA (ss_cold) IB1 falls to
+       31 uA, and nothing looked at Rin or bandwidth there.
+     - major
+     - A third block, ``cdba_biased``, holds the CDBA's binding rows at each
+       corner with the real bias and the pair's supply current at most
+       340 uA. The sizer also reports each CDBA row at 7 and 14 uA. Holding
+       each row at 7 and 14 uA at all corners was dropped, because it pairs
+       bias and corner in ways the generator does not.
+     - The ``cdba_biased`` rows, pending until that block is built. The
+       sizer's report at 7 and 14 uA, part of the sizer, not built yet.
+   * - O5
+     - The replica at IB1/8 sends 5 to 6 uA into AGND against a 2 uA limit.
+       MF's VSB at ff is 0.632 V, just past a table that ended at 0.63 V.
+     - minor
+     - Replica at IB1/20 or less. The tables sweep VSB from -0.4 to 0.9 V.
+     - Row agnd_current, pending until the whole CDBA is built. The
+       wrong-corner table fault and the lookup test at VSB = 0.632 V at
+       ff_hot, part of the gm/ID tables, not built yet.
+   * - L1
+     - With MF's bulk at VSS, VREF = V(AGND) + VGS(MF) sat 49 to 163 mV above
+       VDD at six of seven corners. With a real pfet source V(P) fell up to
+       111 mV below AGND, and the buffer's node Y left the rails at ss_cold,
+       sf_cold and fs_cold.
+     - blocker
+     - MF, the replica and the other gates at mid-rail sit in an isolated
+       p-well (deep n-well) with a forward body bias. The sizer checks
+       VREF ≤ VDD − VSD,sat, the well junction current, and V(P) and V(N)
+       against AGND at each corner.
+     - The follower cells in their isolated p-well, not laid out yet. Row
+       vin_offset, and a sizer test that fails a design whose VREF exceeds
+       VDD − VSD,sat at one corner, part of the sizer, not built yet.
+   * - L2
+     - A 100 mV tone through R1 puts 50 uA peak into N against a 40 uA bias.
+       The class-A n follower clipped, and the all-pass gain at f0 was -1.3 to
+       -3.0 dB at all corners.
+     - blocker
+     - The gain row uses a 50 mV tone (25 uA peak) with limits of -2 to
+       +1 dB. The CDBA dissertation gives no amplitude, so this one is our
+       choice. A 100 mV tone within ±1 dB needs a class-AB input and stays a
+       goal.
+     - Row allpass_gain, pending until the ``allpass`` bench runs on the
+       extracted CDBA. A sizer check of the input range at ±25 uA and of a Z
+       and W swing of ±112 mV, not built yet.
+   * - L3
+     - The generator's output spreads from 0.78 to 1.23 of its tt value over
+       the temperature and resistor corners, and the CDBA's currents spread
+       with it. This is O4 reached from the generator's side.
+     - major
+     - Same as O4. ``cdba_biased`` feeds the CDBA from the generator's
+       netlist, so the resistor and temperature corners follow the CDBA's.
+     - The ``cdba_biased`` rows and the generator's iref row at seven
+       corners, pending until both blocks are built.
+   * - L4
+     - The ff corners operate past the end of the VSB axis, so the lookups
+       the sizer needs there fall outside the table. Same finding as O5.
+     - major
+     - Same as O5, plus a test that each operating point the sizer asks for
+       lies inside the table.
+     - The lookup test at VSB = 0.632 V (gm/ID tables) and the in-table test
+       of the sizer, neither built yet.
+   * - L5
+     - At fs and 85 C the VSG probe printed 0.000 at 0.1 uA per um. The
+       measurement had failed, because the pfet already carried more than
+       1 uA at VSG = 0. The off-current is 0.17 uA per um at fs and 85 C, and
+       0.08 at ff and 85 C.
+     - minor
+     - The probe prints fail for a failed measurement, and the table builder
+       stops on one. Pfets that must be off in the start-up path are sized
+       with their leakage at those corners. The fast-and-hot crossing runs at
+       ff, fs and sf.
+     - A table-build test that a deck with a failing measurement stops the
+       build, part of the gm/ID tables, not built yet. The start-up bench at
+       fs, 85 C and a 1 ms ramp in the crossing run, pending until the bias
+       generator is built.
+   * - B1
+     - With a real pfet source at node A, part of the input current flows
+       through MF instead of MS. The lost share is 1 / (1 + gm_MS x r_A), and
+       with gm_MS x r_A of 18.4 alpha_n was 0.948 at tt and 0.877 at ss_hot.
+       Long L on MI and MF did not cure it.
+     - blocker
+     - Gain-enhanced FVF, a non-inverting boost between A and the gate of MS,
+       with a loop gain of at least 100 at each corner and IBIAS. The split
+       error enters the sizer's alpha budget, and the loop's phase margin is
+       checked (see C3).
+     - The gain-enhanced FVF, part of the differencing unit, not built yet.
+       ``cdu_sources`` lays out MI_p and MI_n, but no boost stage exists.
+       Rows alpha_p and alpha_n with real sources, and a sizer test that
+       holds the predicted loop gain per corner against the ``current``
+       bench.
+   * - B2
+     - A pfet mirror pair in the signal path cannot meet the 3-sigma alpha
+       budget and 20 MHz at once. 149 um² gave 3.6% at 3 sigma, and 776 um²
+       gave 2.0% but a bw_p of 7 to 12 MHz.
+     - blocker
+     - The folded unit of O1 removes the pfet pair from the signal path. Each
+       nfet mirror needs about 125 um² for 1% at 3 sigma, and the bandwidth
+       is budgeted from the same sizes.
+     - ``cdu_sinks`` already lays out the nfet mirror pairs common-centroid,
+       but alpha is not simulated yet. Rows alpha_p_mc and alpha_n_mc over
+       30 samples, and bw_p and bw_n on the same extracted netlist, pending
+       until the differencing unit is built.
+   * - B3
+     - An output stage that copies M2 and M3 at equal density bounds its
+       transconductance by 2 (gm/ID) Iq. Rw ≤ 270 ohm at ss_hot then needs
+       82 to 105 uA of output current, and the total reaches about 334 uA.
+     - major
+     - The two-stage buffer of O2 drives the output gate with voltage gain
+       and needs about 40 uA in its output branch. The budget is 212 uA at
+       IBIAS of 10 uA and about 259 uA at the generator's ff_hot output.
+     - The buffer and the whole CDBA layout, not built yet. Rows rout_w and
+       supply_current in ``cdba`` and ``cdba_biased``, and the
+       buffer_m3_undersized fault, which must fail rout_w.
+   * - B4
+     - The all-pass window of ±5% is about ±5.6 degrees. A 20 MHz pole in the
+       current transfer moves the centre by -2.5%, 1 pF at Z by -2% and an Rz
+       of 100 kohm by +3%, so the parasitics alone can use it up.
+     - major
+     - Internal targets tighter than the rows: bw_n of at least 60 MHz, Z
+       capacitance of at most 0.5 pF and Rz of at least 500 kohm. The output
+       is at X, where no capacitor lands on P or N.
+     - Row allpass_f0 on the extracted netlist in ``cdba`` and
+       ``cdba_biased``, and sizer predictions of Cz and Rz held against the
+       ``impedance`` bench. All pending until the CDBA is laid out.
+   * - B5
+     - The replica's current into AGND is 5 uA at tt and 7 uA at IBIAS of
+       14 uA, over the 2 uA limit. Same finding as O5.
+     - minor
+     - Same as O5. The replica runs at IB1/20 or less at equal density, or
+       its current is returned to VSS.
+     - Row agnd_current in ``cdba`` and ``cdba_biased``, pending until the
+       whole CDBA is built.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan found three cases that no locked row catches. It
+simulated nothing. Its reasoning and figures were read from the plan alone, so
+they are estimates until the parts exist. Each case binds the part that
+carries it and has a project row of its own, which stands on the pending list
+until that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Failing case
+     - Rule for the part
+     - Test or run that covers it
+   * - C1
+     - The start-up rows pass when the bias generator does not start. The
+       startup row measures the time until IOUT stays within 5% of the run's
+       final value, so a dead generator with a constant IOUT of a few nA
+       counts as settled. iref comes from a separate operating point and
+       passes too. In ``cdba_biased`` an unbiased W also sits still.
+     - Both start-up benches settle to the value of the conducting operating
+       point, not to the run's last value. They print no figure unless the
+       final IOUT is 7 to 14 uA and the CDBA's supply current is normal.
+     - The start-up benches of ``biasgen`` and ``cdba_biased``, not built
+       yet. Pending rows:
+
+       - cdba:project:startup_settles_to_conducting_state
+       - biasgen:project:startup_settles_to_conducting_state
+       - cdba_biased:project:startup_settles_to_conducting_state
+   * - C2
+     - The buffer is class A when it sinks. The plan's pull-down is a fixed
+       nfet source set by a quiescent replica, so W can sink no more than the
+       quiescent current (about 40 uA at IBIAS of 10 uA, 28 uA at 7 uA).
+       Falling edges slew at that current, and no locked row shows it.
+     - The pull-down is driven from the signal in the correct sense (for
+       example from a complementary input pair), and the replica sets only
+       its quiescent current. The buffer gets a bench of its own that sinks
+       several times the quiescent current.
+     - The buffer, not built yet. Pending row
+       cdba:project:buffer_class_ab_sink.
+   * - C3
+     - The all-pass transient does not show that the boosted FVF loops are
+       stable. A boost stage of about 0.2 mS into 1.4 pF after the
+       high-impedance node A (about 0.3 pF) gives two low poles and about
+       10 degrees of margin near 40 MHz. A 40 MHz oscillation with 30 uA in
+       Iz is filtered by C1 (25 pF) to about 5 mV at Z, so all rows could
+       pass on an oscillating block. The plan's review found the all-pass
+       stable because no capacitor lands on P or N, which says nothing about
+       these loops.
+     - The extracted ``allpass`` bench also steps the current into P and
+       into N. It prints no gain figure unless the ringing on V(P), V(N) and
+       Iz dies out.
+     - The ``allpass`` bench on the extracted CDBA and the gain-enhanced FVF,
+       not built yet. Pending row cdba:project:fvf_loops_ring_down.

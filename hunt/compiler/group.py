@@ -1,0 +1,239 @@
+"""Group descriptions: the matched devices of one array and their placement pattern."""
+
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from hunt.kit import MIN_L_UM, MIN_W_UM, HuntError, check_kit, device_type
+from hunt.compiler.rules import GRID
+
+NET_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+PATTERNS = ("common-centroid", "interdigitated")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    key: str
+    units: int
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclass(frozen=True)
+class Group:
+    name: str
+    kit: str
+    device_type: object
+    finger_w: int          # nm
+    length: int            # nm
+    fingers: int
+    rows: int
+    ring: str
+    devices: tuple
+    grid: tuple            # rows of device indices, bottom row first
+    ports: tuple
+
+    @property
+    def unit_w(self):
+        return self.finger_w * self.fingers
+
+    def device(self, name):
+        return next(device for device in self.devices if device.name == name)
+
+
+def load(path):
+    """Read and check a group description; nothing is written."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise HuntError(f"{path}: cannot read the group description ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise HuntError(f"{path}: garbled group description: {error}") from None
+    try:
+        return parse(data)
+    except HuntError as error:
+        raise HuntError(f"{path}: {error}") from None
+
+
+def _take(data, key, kind, where="group"):
+    if key not in data:
+        raise HuntError(f"{where} has no '{key}'")
+    value = data[key]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise HuntError(f"{where}: '{key}' must be {kind.__name__}, not {value!r}")
+    return value
+
+
+def _nm(value_um, what):
+    nm = value_um * 1000.0
+    if abs(nm / GRID - round(nm / GRID)) > 1e-6:
+        raise HuntError(f"{what} of {value_um} um is off the {GRID} nm grid")
+    return int(round(nm))
+
+
+def parse(data):
+    known = {"kit", "name", "device", "finger_w", "l", "fingers", "rows", "pattern", "ring", "ports", "devices"}
+    unknown = sorted(set(data) - known)
+    if unknown:
+        raise HuntError(f"unknown key '{unknown[0]}' in the group description")
+
+    check_kit(_take(data, "kit", str))
+    name = _take(data, "name", str)
+    if not NET_NAME.match(name):
+        raise HuntError(f"group name '{name}' is not a plain identifier")
+    kind = device_type(_take(data, "device", str))
+
+    length_um = _take(data, "l", float)
+    if length_um < MIN_L_UM - 1e-9:
+        raise HuntError(f"L = {length_um} um is below the {MIN_L_UM} um that HUNT's tables start at")
+    width_um = _take(data, "finger_w", float)
+    if width_um < MIN_W_UM - 1e-9:
+        raise HuntError(f"W = {width_um} um per finger is below the kit's {MIN_W_UM} um (difftap.2)")
+    fingers = _take(data, "fingers", int)
+    if fingers < 2 or fingers % 2:
+        raise HuntError(f"fingers = {fingers}: a unit needs an even number of fingers, so that units share sources")
+    rows = _take(data, "rows", int)
+    if rows < 1:
+        raise HuntError(f"rows = {rows}: an array needs at least one row")
+    ring = _take(data, "ring", str)
+
+    entries = _take(data, "devices", list)
+    if not entries:
+        raise HuntError("group has no devices")
+    devices = []
+    for number, entry in enumerate(entries):
+        where = f"device {number + 1}"
+        if not isinstance(entry, dict):
+            raise HuntError(f"{where} is not a table")
+        extra = sorted(set(entry) - {"name", "key", "units", "drain", "gate", "source"})
+        if extra:
+            raise HuntError(f"{where}: unknown key '{extra[0]}'")
+        device = Device(
+            name=_take(entry, "name", str, where),
+            key=entry.get("key", chr(ord("A") + number)),
+            units=_take(entry, "units", int, where),
+            drain=_take(entry, "drain", str, where),
+            gate=_take(entry, "gate", str, where),
+            source=_take(entry, "source", str, where),
+        )
+        if device.units < 1:
+            raise HuntError(f"device {device.name} has {device.units} units")
+        if not isinstance(device.key, str) or len(device.key) != 1:
+            raise HuntError(f"device {device.name}: key must be one character")
+        for net in (device.drain, device.gate, device.source):
+            if not NET_NAME.match(net):
+                raise HuntError(f"device {device.name}: net '{net}' is not a plain identifier")
+        if device.source != ring:
+            raise HuntError(f"device {device.name} has its source on {device.source}, but the tiler puts every "
+                            f"source on the ring net {ring}")
+        devices.append(device)
+    names = [device.name for device in devices]
+    if len(set(names)) != len(names):
+        raise HuntError("two devices have the same name")
+    keys = [device.key for device in devices]
+    if len(set(keys)) != len(keys):
+        raise HuntError("two devices have the same key")
+
+    counts = [device.units for device in devices]
+    pattern = data.get("pattern", "common-centroid")
+    if isinstance(pattern, str):
+        if pattern == "common-centroid":
+            grid = common_centroid(counts, rows)
+        elif pattern == "interdigitated":
+            grid = interdigitated(counts, rows)
+        else:
+            raise HuntError(f"unknown pattern '{pattern}': use {' or '.join(PATTERNS)}, or a list of rows")
+    elif isinstance(pattern, list) and all(isinstance(row, str) for row in pattern):
+        grid = explicit(pattern, keys, counts, rows)
+    else:
+        raise HuntError("pattern must be a name or a list of row strings")
+
+    nets = []
+    for device in devices:
+        for net in (device.gate, device.drain):
+            if net not in nets and net != ring:
+                nets.append(net)
+    ports = data.get("ports", [ring] + nets)
+    if not isinstance(ports, list) or sorted(ports) != sorted([ring] + nets):
+        raise HuntError(f"ports must list exactly the nets {sorted([ring] + nets)}")
+
+    return Group(name=name, kit=data["kit"], device_type=kind, finger_w=_nm(width_um, "W"),
+                 length=_nm(length_um, "L"), fingers=fingers, rows=rows, ring=ring,
+                 devices=tuple(devices), grid=grid, ports=tuple(ports))
+
+
+# PATTERNS
+
+def spread(counts, length):
+    """Spread device indices over length slots as evenly as their counts allow."""
+    total = sum(counts)
+    placed = [0] * len(counts)
+    sequence = []
+    for step in range(1, length + 1):
+        lag = [count * step / total - placed[index] for index, count in enumerate(counts)]
+        best = max(range(len(counts)), key=lambda index: (lag[index], -index))
+        placed[best] += 1
+        sequence.append(best)
+    return sequence
+
+
+def _columns(counts, rows):
+    total = sum(counts)
+    if total % rows:
+        raise HuntError(f"{total} units do not fill {rows} rows evenly")
+    return total // rows
+
+
+def common_centroid(counts, rows):
+    """Point-symmetric placement: each unit has a partner mirrored through the array's centre."""
+    columns = _columns(counts, rows)
+    total = sum(counts)
+    odd = [index for index, count in enumerate(counts) if count % 2]
+    if total % 2 == 0 and odd:
+        raise HuntError("a common-centroid array with an even number of slots needs an even unit count "
+                        "for every device")
+    if total % 2 and len(odd) != 1:
+        raise HuntError("a common-centroid array can centre at most one device with an odd unit count")
+    slots = [None] * total
+    half = spread([count // 2 for count in counts], total // 2) if total > 1 else []
+    for position, index in enumerate(half):
+        slots[position] = index
+        slots[total - 1 - position] = index
+    if total % 2:
+        slots[total // 2] = odd[0]
+    return tuple(tuple(slots[row * columns:(row + 1) * columns]) for row in range(rows))
+
+
+def interdigitated(counts, rows):
+    columns = _columns(counts, rows)
+    sequence = spread(counts, sum(counts))
+    return tuple(tuple(sequence[row * columns:(row + 1) * columns]) for row in range(rows))
+
+
+def explicit(pattern, keys, counts, rows):
+    if len(pattern) != rows:
+        raise HuntError(f"the pattern has {len(pattern)} rows, the group {rows}")
+    widths = {len(row) for row in pattern}
+    if len(widths) != 1:
+        raise HuntError("the pattern's rows differ in length")
+    grid = []
+    for row in pattern:
+        for key in row:
+            if key not in keys:
+                raise HuntError(f"the pattern names key '{key}', which no device has")
+        grid.append(tuple(keys.index(key) for key in row))
+    for index, key in enumerate(keys):
+        found = sum(row.count(index) for row in grid)
+        if found != counts[index]:
+            raise HuntError(f"the pattern places {found} units of '{key}', the device has {counts[index]}: "
+                            "unit counts do not add up")
+    # rows are written top row first
+    return tuple(reversed(grid))

@@ -1,0 +1,41 @@
+# HUNT
+
+HUNT sizes and lays out low-voltage current-mode blocks on sky130A. It is proved on a 1.2 V CDBA (a current differencing buffered amplifier with an FVF current-differencing stage and a DFVF class-AB buffer) and on its bias generator with start-up. The CDBA's differencing unit is folded, so that every signal mirror has both drains at AGND. Its mirrors are nfet arrays (MS_p/MCp and MS_n/MCn), fed by pfet sources mirrored from IBIAS.
+
+The compiler draws every device from HUNT's own sky130A primitives. A group description (devices, units per device, pattern) goes to the tiler, which draws a matched array with a dummy at each row end, a tap strip under every row, a guard ring, gate and drain straps on met2 per net and met3 trunks labelled as ports. The netlister writes the matching subcircuit on its own code path, one kit instance per unit.
+
+## Status
+
+| part | state |
+| --- | --- |
+| primitives, tiler, netlister | built, with tests |
+| `cdu_sinks` (MS_p, MCp, MS_n, MCn, common-centroid) | laid out at first-cut hand sizes (designs/cdu/design.md), passes signoff's drc, lvs and pex |
+| `cdu_sources` (MPB, MI_p, MI_n, MZ at 1 : 3 : 6 : 3) | laid out at first-cut hand sizes, passes signoff's drc, lvs and pex |
+| gm/ID tables, sizer, benches, buffer, bias generator, whole CDBA | not built; each stands in `signoff/pending` |
+
+## Tools
+
+The project needs the `signoff` command, which is installed on the project's machines and is the project's sign-off. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. It also needs Magic, netgen, ngspice and KLayout, the sky130A kit under `$PDK_ROOT`, and Python 3.11 or newer. The Python packages (numpy, scipy, gdstk, klayout, pytest) are installed from PyPI into `.venv` by the Makefile.
+
+## Set-up
+
+Build every netlist and layout from source and run sign-off on every configuration:
+
+    make signoff
+
+Pass the tests:
+
+    make test
+
+`make lock` copies the locked specification from the shared folder, and `make netlists` renews the committed netlists in `netlists/` after a change to a group description.
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| `hunt/` | the package: `compiler/` (rules, primitives, group descriptions, tiler), `netlist.py`, `cli.py` |
+| `designs/cdu/` | group descriptions of the differencing unit's arrays and their design note |
+| `netlists/` | generated subcircuits, held equal to the rebuilt ones by signoff |
+| `signoff/` | configurations, locked limits and the pending list |
+| `tests/` | tests; `cases/` holds their inputs |
+| `doc/` | the design review table |
