@@ -237,11 +237,7 @@ until that part is built.
        point, not to the run's last value. They print no figure unless the
        final IOUT is 7 to 14 uA and the CDBA's supply current is normal.
      - The start-up benches of ``biasgen`` and ``cdba_biased``, not built
-       yet. Pending rows:
-
-       - cdba:project:startup_settles_to_conducting_state
-       - biasgen:project:startup_settles_to_conducting_state
-       - cdba_biased:project:startup_settles_to_conducting_state
+       yet. Pending row hunt:case:startup_settles_to_conducting_state.
    * - C2
      - The buffer is class A when it sinks. The plan's pull-down is a fixed
        nfet source set by a quiescent replica, so W can sink no more than the
@@ -252,7 +248,7 @@ until that part is built.
        its quiescent current. The buffer gets a bench of its own that sinks
        several times the quiescent current.
      - The buffer, not built yet. Pending row
-       cdba:project:buffer_class_ab_sink.
+       hunt:case:buffer_class_ab_sink.
    * - C3
      - The all-pass transient does not show that the boosted FVF loops are
        stable. A boost stage of about 0.2 mS into 1.4 pF after the
@@ -266,4 +262,4 @@ until that part is built.
        into N. It prints no gain figure unless the ringing on V(P), V(N) and
        Iz dies out.
      - The ``allpass`` bench on the extracted CDBA and the gain-enhanced FVF,
-       not built yet. Pending row cdba:project:fvf_loops_ring_down.
+       not built yet. Pending row hunt:case:fvf_loops_ring_down.

@@ -14,6 +14,11 @@ BAR_HEIGHT = r.LICON_1 + 2 * r.LICON_8A          # poly bar above the fingers
 PAD = r.LICON_1 + 2 * r.LI_5                      # li1 pad on a poly contact
 
 
+def snap(value):
+    """Round a centre down onto the manufacturing grid."""
+    return value - value % r.GRID
+
+
 def rect(cell, layer, x0, y0, x1, y1):
     if x1 <= x0 or y1 <= y0:
         raise ValueError(f"empty rectangle on {layer}: {x0} {y0} {x1} {y1}")
@@ -59,8 +64,18 @@ def sd_contact(cell, x_centre, y0, y1):
     li_bottom, li_top = first - r.LI_5, last + r.LI_5
     rect(cell, r.LI, x_centre - r.LI_1 // 2, li_bottom, x_centre + r.LI_1 // 2, li_top)
     low, high = cut_line(cell, r.MCON, r.CT_1, r.CT_2, li_bottom, li_top, x_centre)
-    rect(cell, r.MET1, x_centre - METAL_COLUMN // 2, low - r.MET1_5, x_centre + METAL_COLUMN // 2, high + r.MET1_5)
-    return low - r.MET1_5, high + r.MET1_5
+    bottom, top = _min_area(low - r.MET1_5, high + r.MET1_5, METAL_COLUMN, r.MET1_6)
+    rect(cell, r.MET1, x_centre - METAL_COLUMN // 2, bottom, x_centre + METAL_COLUMN // 2, top)
+    return bottom, top
+
+
+def _min_area(low, high, width, area):
+    """Stretch a span of the given width symmetrically until it has the area."""
+    short = r.on_grid(-(-area // width)) - (high - low)
+    if short <= 0:
+        return low, high
+    grow = r.on_grid((short + 1) // 2)
+    return low - grow, high + grow
 
 
 # POLY CONTACT
@@ -77,7 +92,8 @@ def poly_contact(cell, x_centre, y_bottom):
          x_centre + half + r.LICON_15, y_centre + half + r.LICON_15)
     rect(cell, r.LI, x_centre - PAD // 2, y_centre - PAD // 2, x_centre + PAD // 2, y_centre + PAD // 2)
     rect(cell, r.MCON, x_centre - half, y_centre - half, x_centre + half, y_centre + half)
-    box = (x_centre - METAL_COLUMN // 2, y_centre - half - r.MET1_5, x_centre + METAL_COLUMN // 2, y_centre + half + r.MET1_5)
+    bottom, top = _min_area(y_centre - half - r.MET1_5, y_centre + half + r.MET1_5, METAL_COLUMN, r.MET1_6)
+    box = (x_centre - METAL_COLUMN // 2, bottom, x_centre + METAL_COLUMN // 2, top)
     rect(cell, r.MET1, *box)
     return box
 
@@ -112,7 +128,7 @@ def via_stack(cell, x, y, top="met3"):
     if reach >= 3:
         via2(cell, x, y)
         edge = r.VIA2_1A // 2 + r.MET3_4
-        side = max(edge, (r.MET3_6 // (2 * edge) + 1) // 2 + r.GRID)
+        side = max(edge, r.on_grid(-(-r.MET3_6 // (4 * edge))))
         rect(cell, r.MET3, x - edge, y - side, x + edge, y + side)
 
 
@@ -187,11 +203,11 @@ def unit_finger(name, polarity, width, length):
     for centre in (x0 + SD_WIDTH // 2, x1 - SD_WIDTH // 2):
         sd_contact(cell, centre, y0, y1)
     bar_bottom = y1 + r.LICON_14 + 2 * r.LICON_15
-    bar_x0 = min(gate_x0, gate_x0 + length // 2 - PAD // 2)
-    bar_x1 = max(gate_x0 + length, gate_x0 + length // 2 + PAD // 2)
+    bar_x0 = min(gate_x0, snap(gate_x0 + length // 2) - PAD // 2)
+    bar_x1 = max(gate_x0 + length, snap(gate_x0 + length // 2) + PAD // 2)
     rect(cell, r.POLY, gate_x0, y0 - r.POLY_8, gate_x0 + length, bar_bottom)
     rect(cell, r.POLY, bar_x0, bar_bottom, bar_x1, bar_bottom + BAR_HEIGHT)
-    poly_contact(cell, gate_x0 + length // 2, bar_bottom)
+    poly_contact(cell, snap(gate_x0 + length // 2), bar_bottom)
     implant = r.NSDM if polarity == "n" else r.PSDM
     rect(cell, implant, x0 - r.NSD_5A, y0 - r.NSD_5A, x1 + r.NSD_5A, y1 + r.NSD_5A)
     rect(cell, r.LVTN, x0 - r.LVTN_4B, y0 - r.LVTN_4B, x1 + r.LVTN_4B, y1 + r.LVTN_4B)
