@@ -7,7 +7,7 @@ def _um(nm):
 
 
 def array_subckt(group, generator):
-    """The subcircuit of a group: one kit instance per unit in the pattern's order, then the dummies."""
+    """The subcircuit of a group: one kit instance per unit, device by device, then the dummies."""
     model = group.device_type.model
     bulk = group.ring
     size = f"w={_um(group.unit_w)} l={_um(group.length)} nf={group.fingers}"
