@@ -75,3 +75,12 @@ def test_pfet_array_has_its_well_and_ring():
     layers = {(polygon.layer, polygon.datatype) for polygon in array.cell.polygons}
     assert rules.NWELL in layers
     assert rules.NSDM in layers and rules.PSDM in layers
+
+
+def test_smallest_unit_at_the_limits(tmp_path):
+    devices = [{"name": "MA", "units": 2, "drain": "DA", "gate": "G", "source": "VSS"},
+               {"name": "MB", "units": 2, "drain": "DB", "gate": "G", "source": "VSS"}]
+    group = groups.parse({"kit": "sky130A", "name": "smallest", "device": "nfet_01v8_lvt", "finger_w": 0.42,
+                          "l": 0.35, "fingers": 2, "rows": 1, "ring": "VSS", "devices": devices})
+    array = tiler.build(group)
+    assert gate_count(array, tmp_path) == 4 * 2 + 2
