@@ -7,10 +7,10 @@ from hunt.compiler import rules, tiler
 TOLERANCE_UM = 0.005
 
 
-def describe(counts, rows, device="nfet_01v8_lvt", ring="VSS", pattern="common-centroid"):
+def describe(counts, rows, device="nfet_01v8_lvt", ring="VSS", pattern="common-centroid", width=1.0, length=0.5):
     devices = [{"name": f"M{index}", "units": count, "drain": f"D{index}", "gate": "G", "source": ring}
                for index, count in enumerate(counts)]
-    return groups.parse({"kit": "sky130A", "name": "array", "device": device, "finger_w": 1.0, "l": 0.5,
+    return groups.parse({"kit": "sky130A", "name": "array", "device": device, "finger_w": width, "l": length,
                          "fingers": 2, "rows": rows, "ring": ring, "pattern": pattern, "devices": devices})
 
 
@@ -78,9 +78,5 @@ def test_pfet_array_has_its_well_and_ring():
 
 
 def test_smallest_unit_at_the_limits(tmp_path):
-    devices = [{"name": "MA", "units": 2, "drain": "DA", "gate": "G", "source": "VSS"},
-               {"name": "MB", "units": 2, "drain": "DB", "gate": "G", "source": "VSS"}]
-    group = groups.parse({"kit": "sky130A", "name": "smallest", "device": "nfet_01v8_lvt", "finger_w": 0.42,
-                          "l": 0.35, "fingers": 2, "rows": 1, "ring": "VSS", "devices": devices})
-    array = tiler.build(group)
+    array = tiler.build(describe([2, 2], 1, width=0.42, length=0.35))
     assert gate_count(array, tmp_path) == 4 * 2 + 2

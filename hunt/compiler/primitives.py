@@ -85,6 +85,7 @@ def poly_contact(cell, x_centre, y_bottom):
 
     Returns the met1 pad's box.
     """
+    x_centre = snap(x_centre)
     y_centre = y_bottom + BAR_HEIGHT // 2
     half = r.LICON_1 // 2
     rect(cell, r.LICON, x_centre - half, y_centre - half, x_centre + half, y_centre + half)
@@ -101,11 +102,13 @@ def poly_contact(cell, x_centre, y_bottom):
 # VIAS
 
 def via1(cell, x, y):
+    x, y = snap(x), snap(y)
     half = r.VIA_1A // 2
     rect(cell, r.VIA1, x - half, y - half, x + half, y + half)
 
 
 def via2(cell, x, y):
+    x, y = snap(x), snap(y)
     half = r.VIA2_1A // 2
     rect(cell, r.VIA2, x - half, y - half, x + half, y + half)
 
@@ -203,11 +206,12 @@ def unit_finger(name, polarity, width, length):
     for centre in (x0 + SD_WIDTH // 2, x1 - SD_WIDTH // 2):
         sd_contact(cell, centre, y0, y1)
     bar_bottom = y1 + r.LICON_14 + 2 * r.LICON_15
-    bar_x0 = min(gate_x0, snap(gate_x0 + length // 2) - PAD // 2)
-    bar_x1 = max(gate_x0 + length, snap(gate_x0 + length // 2) + PAD // 2)
+    gate_centre = snap(gate_x0 + length // 2)
+    bar_x0 = min(gate_x0, gate_centre - PAD // 2)
+    bar_x1 = max(gate_x0 + length, gate_centre + PAD // 2)
     rect(cell, r.POLY, gate_x0, y0 - r.POLY_8, gate_x0 + length, bar_bottom)
     rect(cell, r.POLY, bar_x0, bar_bottom, bar_x1, bar_bottom + BAR_HEIGHT)
-    poly_contact(cell, snap(gate_x0 + length // 2), bar_bottom)
+    poly_contact(cell, gate_centre, bar_bottom)
     implant = r.NSDM if polarity == "n" else r.PSDM
     rect(cell, implant, x0 - r.NSD_5A, y0 - r.NSD_5A, x1 + r.NSD_5A, y1 + r.NSD_5A)
     rect(cell, r.LVTN, x0 - r.LVTN_4B, y0 - r.LVTN_4B, x1 + r.LVTN_4B, y1 + r.LVTN_4B)

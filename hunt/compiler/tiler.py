@@ -131,7 +131,7 @@ def build(group):
             first = 1 + column * fingers
             x_left, x_right = gate_x[first], gate_x[first + fingers - 1] + length
             p.rect(cell, r.POLY, x_left, bar_y, x_right, bar_top)
-            centre = p.snap((x_left + x_right) // 2)
+            centre = (x_left + x_right) // 2
             box = p.poly_contact(cell, centre, bar_y)
             net = group.devices[index].gate
             top = gate_y[net] + r.VIA_1A // 2 + r.VIA_5A
@@ -143,7 +143,7 @@ def build(group):
         for side, k in (("left", 0), ("right", gates_per_row - 1)):
             x = gate_x[k]
             p.rect(cell, r.POLY, x, bar_y, x + length, bar_top)
-            box = p.poly_contact(cell, p.snap(x + length // 2), bar_y)
+            box = p.poly_contact(cell, x + length // 2, bar_y)
             # the dummy's gate joins the ring beside it
             if side == "left":
                 p.rect(cell, r.MET1, inner_x0 - p.TAP_WIDTH // 2, box[1], box[2], box[3])
