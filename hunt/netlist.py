@@ -16,9 +16,11 @@ def array_subckt(group, generator):
     for device in group.devices:
         for unit in range(1, device.units + 1):
             lines.append(f"X{device.name}_{unit} {device.drain} {device.gate} {device.source} {bulk} {model} {size}")
+    # a dummy shares its diffusion with the row's sources and its gate is on the ring
     dummy_size = f"w={_um(group.finger_w)} l={_um(group.length)} nf=1"
+    source = group.source
     for row in range(1, group.rows + 1):
         for side in ("left", "right"):
-            lines.append(f"XDUMMY_{row}_{side} {bulk} {bulk} {bulk} {bulk} {model} {dummy_size}")
+            lines.append(f"XDUMMY_{row}_{side} {source} {bulk} {source} {bulk} {model} {dummy_size}")
     lines.append(f".ends {group.name}")
     return "\n".join(lines) + "\n"

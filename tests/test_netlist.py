@@ -1,11 +1,14 @@
+import pytest
+
 from hunt import netlist
 from hunt.compiler import group as groups
 
 
-def test_netlist_equals_the_expected_case(cases):
-    group = groups.load(cases / "pair.toml")
-    text = netlist.array_subckt(group, "hunt netlist tests/cases/pair.toml")
-    assert text == (cases / "pair.spice").read_text()
+@pytest.mark.parametrize("case", ["pair", "tail_pair"])
+def test_netlist_equals_the_expected_case(case, cases):
+    group = groups.load(cases / f"{case}.toml")
+    text = netlist.array_subckt(group, f"hunt netlist tests/cases/{case}.toml")
+    assert text == (cases / f"{case}.spice").read_text()
 
 
 def test_no_multiplier_on_any_instance(cases):

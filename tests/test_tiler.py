@@ -80,3 +80,48 @@ def test_pfet_array_has_its_well_and_ring():
 def test_smallest_unit_at_the_limits(tmp_path):
     array = tiler.build(describe([2, 2], 1, width=0.42, length=0.35))
     assert gate_count(array, tmp_path) == 4 * 2 + 2
+
+
+# SOURCE TRUNKS
+
+def describe_tail(counts, device="nfet_01v8_lvt", ring="VSS"):
+    devices = [{"name": f"M{index}", "units": count, "drain": f"D{index}", "gate": f"G{index}", "source": "TAIL"}
+               for index, count in enumerate(counts)]
+    return groups.parse({"kit": "sky130A", "name": "pair", "device": device, "finger_w": 1.0, "l": 0.5,
+                         "fingers": 2, "rows": 2, "ring": ring, "pattern": "common-centroid", "devices": devices})
+
+
+@pytest.mark.parametrize("counts", [[2, 6], [6, 2]])
+def test_tail_net_gets_one_source_trunk(counts):
+    plan = tiler.plan(describe_tail(counts))
+    sources = [trunk.net for trunk in plan.trunks if "source" in trunk.roles]
+    assert sources == ["TAIL"]
+    assert plan.trunk("VSS") is None
+    assert {trunk.net for trunk in plan.trunks} == {"TAIL", "D0", "D1", "G0", "G1"}
+    for row in plan.rows:
+        assert [track.net for track in row.tracks if track.role == "source"] == ["TAIL"]
+        # every source contact, the dummies' outer sides too, is on the tail
+        sources = [contact for contact in row.contacts if contact.role == "source"]
+        assert {contact.net for contact in sources} == {"TAIL"}
+        # both outer sides of the dummies, and one between every two neighbours
+        assert len(sources) == 2 + (sum(counts) // 2 + 1)
+
+
+def test_ring_sources_get_no_track():
+    plan = tiler.plan(describe([2, 6], 2))
+    assert all(track.role != "source" for row in plan.rows for track in row.tracks)
+    assert plan.trunk("VSS") is None
+
+
+def test_pfet_array_ties_its_substrate_outside_the_well():
+    group = describe_tail([2, 2], device="pfet_01v8_lvt", ring="VDD")
+    assert group.substrate == "VSS" and "VSS" in group.ports
+    plan = tiler.plan(group)
+    assert plan.trunk("VSS") is None
+    outer, inner = plan.substrate_box, plan.ring_box
+    # n-well enclosure of the n-tap ring, well to p-tap spacing, p-tap ring
+    assert inner[0] - outer[0] == rules.DIFFTAP_10 + rules.DIFFTAP_11 + 500
+
+
+def test_nfet_array_has_no_outer_ring():
+    assert tiler.plan(describe([2, 2], 1)).substrate_box is None

@@ -31,7 +31,9 @@ class Group:
     length: int            # nm
     fingers: int
     rows: int
-    ring: str
+    ring: str              # the bulk ring's net
+    substrate: str         # a pfet array's p-tap ring outside its well; the ring net of an nfet array
+    source: str            # shared by every device, the ring net or a tail node
     devices: tuple
     grid: tuple            # rows of device indices, bottom row first
     ports: tuple
@@ -80,7 +82,8 @@ def _nm(value_um, what):
 
 
 def parse(data):
-    known = {"kit", "name", "device", "finger_w", "l", "fingers", "rows", "pattern", "ring", "ports", "devices"}
+    known = {"kit", "name", "device", "finger_w", "l", "fingers", "rows", "pattern", "ring", "substrate", "ports",
+             "devices"}
     unknown = sorted(set(data) - known)
     if unknown:
         raise HuntError(f"unknown key '{unknown[0]}' in the group description")
@@ -104,6 +107,16 @@ def parse(data):
     if rows < 1:
         raise HuntError(f"rows = {rows}: an array needs at least one row")
     ring = _take(data, "ring", str)
+    if not NET_NAME.match(ring):
+        raise HuntError(f"ring net '{ring}' is not a plain identifier")
+    if kind.polarity == "p":
+        substrate = _take(data, "substrate", str) if "substrate" in data else "VSS"
+        if not NET_NAME.match(substrate) or substrate == ring:
+            raise HuntError(f"substrate net '{substrate}' must be a plain identifier other than the ring net {ring}")
+    elif "substrate" in data:
+        raise HuntError(f"an nfet array's substrate is its ring net {ring}; 'substrate' is for pfet arrays")
+    else:
+        substrate = ring
 
     entries = _take(data, "devices", list)
     if not entries:
@@ -131,13 +144,16 @@ def parse(data):
         for net in (device.drain, device.gate, device.source):
             if not NET_NAME.match(net):
                 raise HuntError(f"device {device.name}: net '{net}' is not a plain identifier")
-        if device.source != ring:
-            raise HuntError(f"device {device.name} has its source on {device.source}, but the tiler puts every "
-                            f"source on the ring net {ring}")
+        if device.source == substrate != ring:
+            raise HuntError(f"device {device.name} has its source on the substrate {substrate}, outside its well")
         devices.append(device)
     names = [device.name for device in devices]
     if len(set(names)) != len(names):
         raise HuntError("two devices have the same name")
+    sources = list(dict.fromkeys(device.source for device in devices))
+    if len(sources) > 1:
+        raise HuntError(f"the devices' sources are on {', '.join(sources)}: neighbouring units share a source, "
+                        "so every device of an array needs the same source net")
     keys = [device.key for device in devices]
     if len(set(keys)) != len(keys):
         raise HuntError("two devices have the same key")
@@ -156,18 +172,17 @@ def parse(data):
     else:
         raise HuntError("pattern must be a name or a list of row strings")
 
-    nets = []
-    for device in devices:
-        for net in (device.gate, device.drain):
-            if net not in nets and net != ring:
-                nets.append(net)
-    ports = data.get("ports", [ring] + nets)
-    if not isinstance(ports, list) or sorted(ports) != sorted([ring] + nets):
-        raise HuntError(f"ports must list exactly the nets {sorted([ring] + nets)}")
+    rails = list(dict.fromkeys([ring, substrate]))
+    every_net = dict.fromkeys(net for device in devices for net in (device.gate, device.drain, device.source))
+    nets = [net for net in every_net if net not in rails]
+    ports = data.get("ports", rails + nets)
+    if not isinstance(ports, list) or sorted(ports) != sorted(rails + nets):
+        raise HuntError(f"ports must list exactly the nets {sorted(rails + nets)}")
 
     return Group(name=name, kit=data["kit"], device_type=kind, finger_w=_nm(width_um, "W"),
-                 length=_nm(length_um, "L"), fingers=fingers, rows=rows, ring=ring,
-                 devices=tuple(devices), grid=grid, ports=tuple(ports))
+                 length=_nm(length_um, "L"), fingers=fingers, rows=rows, ring=ring, substrate=substrate,
+                 source=sources[0], devices=tuple(devices), grid=grid, ports=tuple(ports))
+
 
 
 # PATTERNS

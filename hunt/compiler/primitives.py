@@ -137,57 +137,57 @@ def via_stack(cell, x, y, top="met3"):
 
 # TAPS AND RINGS
 
-def tap_strip(cell, polarity_of_devices, x0, y0, x1, contact_x0=None, contact_x1=None):
-    """A horizontal tap strip TAP_WIDTH high: the bulk contact of the devices' polarity.
+def bulk_tap(polarity):
+    """The tap that contacts a device's bulk: a p-tap for an nfet, an n-tap for a pfet."""
+    return "p" if polarity == "n" else "n"
 
-    nfet devices get a p-tap in psdm, pfet devices an n-tap in nsdm. Licons, li1, mcons and met1 cover
-    the strip between contact_x0 and contact_x1.
+
+def tap(cell, doping, x0, y0, x1, y1, span=None):
+    """A contacted tap bar, p-tap (doping "p") or n-tap ("n").
+
+    Contacts run along the longer side. span (start, stop) along that side limits the contacts, li1 and met1.
     """
-    implant = r.PSDM if polarity_of_devices == "n" else r.NSDM
-    y1 = y0 + TAP_WIDTH
+    if doping not in ("p", "n"):
+        raise ValueError(f"a tap is p or n, not {doping}")
+    implant = r.PSDM if doping == "p" else r.NSDM
     rect(cell, r.TAP, x0, y0, x1, y1)
     rect(cell, implant, x0 - r.PSD_5A, y0 - r.PSD_5A, x1 + r.PSD_5A, y1 + r.PSD_5A)
-    start = x0 if contact_x0 is None else contact_x0
-    stop = x1 if contact_x1 is None else contact_x1
-    centre = (y0 + y1) // 2
-    cut_line(cell, r.LICON, r.LICON_1, r.LICON_2, start + r.LICON_7, stop - r.LICON_7, centre, vertical=False)
-    rect(cell, r.LI, start, y0, stop, y1)
-    cut_line(cell, r.MCON, r.CT_1, r.CT_2, start + r.MET1_5, stop - r.MET1_5, centre, vertical=False)
-    rect(cell, r.MET1, start, y0, stop, y1)
+    vertical = (y1 - y0) > (x1 - x0)
+    low, high = (y0, y1) if vertical else (x0, x1)
+    start, stop = span if span else (low, high)
+    across = (x0 + x1) // 2 if vertical else (y0 + y1) // 2
+    cut_line(cell, r.LICON, r.LICON_1, r.LICON_2, start + r.LICON_7, stop - r.LICON_7, across, vertical)
+    cover = (x0, start, x1, stop) if vertical else (start, y0, stop, y1)
+    rect(cell, r.LI, *cover)
+    cut_line(cell, r.MCON, r.CT_1, r.CT_2, start + r.MET1_5, stop - r.MET1_5, across, vertical)
+    rect(cell, r.MET1, *cover)
 
 
-def tap_column(cell, polarity_of_devices, x0, y0, y1):
-    implant = r.PSDM if polarity_of_devices == "n" else r.NSDM
-    x1 = x0 + TAP_WIDTH
-    rect(cell, r.TAP, x0, y0, x1, y1)
-    rect(cell, implant, x0 - r.PSD_5A, y0 - r.PSD_5A, x1 + r.PSD_5A, y1 + r.PSD_5A)
-    centre = (x0 + x1) // 2
-    cut_line(cell, r.LICON, r.LICON_1, r.LICON_2, y0 + r.LICON_7, y1 - r.LICON_7, centre)
-    rect(cell, r.LI, x0, y0, x1, y1)
-    cut_line(cell, r.MCON, r.CT_1, r.CT_2, y0 + r.MET1_5, y1 - r.MET1_5, centre)
-    rect(cell, r.MET1, x0, y0, x1, y1)
-
-
-def guard_ring(cell, polarity_of_devices, x0, y0, x1, y1):
-    """A contacted tap ring whose inner edge is the box x0 y0 x1 y1; p-tap for nfets, n-tap for pfets."""
+def guard_ring(cell, doping, x0, y0, x1, y1):
+    """A contacted tap ring whose inner edge is the box x0 y0 x1 y1; returns its outer box."""
     outer = (x0 - TAP_WIDTH, y0 - TAP_WIDTH, x1 + TAP_WIDTH, y1 + TAP_WIDTH)
-    tap_strip(cell, polarity_of_devices, outer[0], outer[1], outer[2])
-    tap_strip(cell, polarity_of_devices, outer[0], y1, outer[2])
-    tap_column(cell, polarity_of_devices, outer[0], y0, y1)
-    tap_column(cell, polarity_of_devices, x1, y0, y1)
+    tap(cell, doping, outer[0], outer[1], outer[2], y0)
+    tap(cell, doping, outer[0], y1, outer[2], outer[3])
+    tap(cell, doping, outer[0], y0, x0, y1)
+    tap(cell, doping, x1, y0, outer[2], y1)
     return outer
+
+
+def well(cell, x0, y0, x1, y1):
+    """An n-well that encloses an n-tap or p-diffusion box by the kit's margin."""
+    grow = max(r.DIFFTAP_8, r.DIFFTAP_10)
+    rect(cell, r.NWELL, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
 
 
 def substrate_tap(cell, x0, y0, length):
     """A p-tap to the substrate: a strip of length nm."""
-    tap_strip(cell, "n", x0, y0, x0 + length)
+    tap(cell, "p", x0, y0, x0 + length, y0 + TAP_WIDTH)
 
 
 def nwell_tap(cell, x0, y0, length):
     """An n-tap in its own n-well, a strip of length nm."""
-    tap_strip(cell, "p", x0, y0, x0 + length)
-    grow = r.DIFFTAP_10
-    rect(cell, r.NWELL, x0 - grow, y0 - grow, x0 + length + grow, y0 + TAP_WIDTH + grow)
+    tap(cell, "n", x0, y0, x0 + length, y0 + TAP_WIDTH)
+    well(cell, x0, y0, x0 + length, y0 + TAP_WIDTH)
 
 
 # ONE FINGER

@@ -1,4 +1,4 @@
-"""The tiler: a matched array of unit devices with dummies, straps, trunks and a guard ring."""
+"""The tiler: a matched array of unit devices with dummies, straps, trunks and guard rings."""
 
 from dataclasses import dataclass
 
@@ -9,7 +9,7 @@ from hunt.compiler import rules as r
 
 # VERTICAL PLAN OF A ROW, nm
 TAP_TO_DIFF = 550            # tap strip to the row's diffusion
-DIFF_TO_TRACKS = 450         # diffusion to the first drain track
+DIFF_TO_TRACKS = 450         # diffusion to the first source or drain track
 TRACK_WIDTH = 300
 TRACK_PITCH = 520
 TRACKS_TO_BAR = 400          # last drain track to the poly bars
@@ -22,6 +22,9 @@ TRUNK_PITCH = 760
 CHANNEL_MARGIN = 400         # between the ring and the trunks, and the trunks and the row
 RING_GAP = 600               # ring's inner edge to the diffusion on the right
 
+# A pfet array's n-well to the p-tap ring around it
+SUBSTRATE_GAP = r.DIFFTAP_11
+
 
 @dataclass(frozen=True)
 class Unit:
@@ -32,9 +35,78 @@ class Unit:
     y: float
 
 
+@dataclass(frozen=True)
+class Contact:
+    x: int                    # centre, nm
+    net: str
+    role: str                 # "source" or "drain"
+
+
+@dataclass(frozen=True)
+class Track:
+    net: str
+    role: str                 # "source", "drain" or "gate"
+    y: int                    # centre, nm
+
+
+@dataclass(frozen=True)
+class Trunk:
+    net: str
+    x: int                    # centre, nm
+    roles: tuple              # roles of the tracks it joins
+
+
+@dataclass(frozen=True)
+class Row:
+    index: int
+    base: int                 # bottom of the row's tap strip
+    diff: tuple               # y0, y1 of the diffusion
+    owners: tuple             # device index of every poly finger, None for a dummy
+    contacts: tuple
+    tracks: tuple             # sources and drains below the poly bars, gates above
+    bar_y: int
+
+
+@dataclass(frozen=True)
+class Plan:
+    """Everything the array needs, placed, before anything is drawn."""
+    group: object
+    pitch: int
+    gate_x: tuple             # left edge of every poly finger of a row
+    diff_x: tuple
+    inner_x: tuple            # inner edges of the ring's columns
+    rows: tuple
+    top: int                  # bottom of the closing tap strip
+    trunks: tuple
+    ring_box: tuple           # outer box of the bulk ring
+    substrate_box: tuple      # outer box of a pfet array's p-tap ring, or None
+
+    @property
+    def units(self):
+        found = []
+        fingers = self.group.fingers
+        for row in self.rows:
+            y = (row.diff[0] + row.diff[1]) / 2000.0
+            for column, index in enumerate(self.group.grid[row.index]):
+                first = 1 + column * fingers
+                x_left = self.gate_x[first]
+                x_right = self.gate_x[first + fingers - 1] + self.group.length
+                found.append(Unit(self.group.devices[index].name, row.index, column,
+                                  (x_left + x_right) / 2000.0, y))
+        return found
+
+    @property
+    def dummies(self):
+        return [(row.index, side) for row in self.rows for side in ("left", "right")]
+
+    def trunk(self, net):
+        return next((trunk for trunk in self.trunks if trunk.net == net), None)
+
+
 @dataclass
 class Array:
     cell: object
+    plan: Plan
     units: list
     dummies: list             # (row, side) of each dummy finger
     trunks: dict              # net -> x of its met3 trunk, nm
@@ -50,145 +122,193 @@ class Array:
         return ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
 
 
-def _row_nets(group, row):
-    drains, gates = [], []
-    for index in row:
-        device = group.devices[index]
-        if device.drain not in drains:
-            drains.append(device.drain)
-        if device.gate not in gates:
-            gates.append(device.gate)
-    return drains, gates
+# PLAN
+
+def _plan_row(group, index, base, gate_x, diff_x0, pitch):
+    row = group.grid[index]
+    fingers = group.fingers
+    source = group.source
+    y0 = base + p.TAP_WIDTH + TAP_TO_DIFF
+    y1 = y0 + group.finger_w
+    owners = (None,) + tuple(device for device in row for _ in range(fingers)) + (None,)
+
+    # sources and drains
+    contacts = []
+    for j in range(len(gate_x) + 1):
+        x = diff_x0 + j * pitch + p.SD_WIDTH // 2
+        is_drain = 0 < j < len(gate_x) and ((j - 1) % fingers) % 2 == 1
+        if is_drain:
+            contacts.append(Contact(x, group.devices[owners[j]].drain, "drain"))
+        else:
+            contacts.append(Contact(x, source, "source"))
+
+    # tracks: a tail source first, then drains, below the bars; gates above
+    low = [("source", source)] if source != group.ring else []
+    low += [("drain", net) for net in dict.fromkeys(group.devices[device].drain for device in row)]
+    tracks = [Track(net, role, y1 + DIFF_TO_TRACKS + TRACK_WIDTH // 2 + k * TRACK_PITCH)
+              for k, (role, net) in enumerate(low)]
+    bar_y = y1 + DIFF_TO_TRACKS + len(low) * TRACK_PITCH + TRACKS_TO_BAR
+    gates = list(dict.fromkeys(group.devices[device].gate for device in row))
+    tracks += [Track(net, "gate", bar_y + p.BAR_HEIGHT + BAR_TO_TRACKS + TRACK_WIDTH // 2 + k * TRACK_PITCH)
+               for k, net in enumerate(gates)]
+
+    return Row(index=index, base=base, diff=(y0, y1), owners=owners, contacts=tuple(contacts),
+               tracks=tuple(tracks), bar_y=bar_y)
 
 
-def build(group):
-    """Draw the array of a checked group; returns an Array and writes nothing."""
-    cell = gdstk.Cell(group.name)
-    polarity = group.device_type.polarity
-    length, width, fingers = group.length, group.finger_w, group.fingers
+def plan(group):
+    """Place rows, units, dummies, tracks, trunks and rings of a checked group."""
+    length, fingers = group.length, group.fingers
     pitch = length + p.SD_WIDTH
-    columns = len(group.grid[0])
-    gates_per_row = 2 + columns * fingers
+    gates_per_row = 2 + len(group.grid[0]) * fingers
 
-    # NETS AND TRUNKS
-    nets = [net for net in group.ports if net != group.ring]
-    channel_x0 = 0
-    trunks = {net: channel_x0 + CHANNEL_MARGIN + TRUNK_WIDTH // 2 + index * TRUNK_PITCH
-              for index, net in enumerate(nets)}
-    diff_x0 = channel_x0 + 2 * CHANNEL_MARGIN + len(nets) * TRUNK_PITCH
+    # trunks in the channel left of the rows
+    nets = [net for net in group.ports if net not in (group.ring, group.substrate)]
+    diff_x0 = 2 * CHANNEL_MARGIN + len(nets) * TRUNK_PITCH
     diff_x1 = diff_x0 + gates_per_row * pitch + p.SD_WIDTH
-    inner_x0 = channel_x0 - p.TAP_WIDTH // 2
-    inner_x1 = diff_x1 + RING_GAP
+    gate_x = tuple(diff_x0 + p.SD_WIDTH + k * pitch for k in range(gates_per_row))
+    inner_x = (-(p.TAP_WIDTH // 2), diff_x1 + RING_GAP)
 
-    units, dummies, track_spots = [], [], {net: [] for net in nets}
-    base = 0
-    for row_index, row in enumerate(group.grid):
-        drains, gates = _row_nets(group, row)
+    # rows, bottom first
+    rows, base = [], 0
+    for index in range(len(group.grid)):
+        row = _plan_row(group, index, base, gate_x, diff_x0, pitch)
+        rows.append(row)
+        base = max(track.y for track in row.tracks) + TRACK_WIDTH // 2 + ROW_TOP_GAP
 
-        # tap strip and rail, joined to the ring on both sides
-        p.tap_strip(cell, polarity, inner_x0 - p.TAP_WIDTH, base, inner_x1 + p.TAP_WIDTH,
-                    contact_x0=inner_x0 + r.DIFFTAP_3, contact_x1=inner_x1 - r.DIFFTAP_3)
-        rail_top = base + p.TAP_WIDTH
+    trunks = []
+    for k, net in enumerate(nets):
+        roles = dict.fromkeys(track.role for row in rows for track in row.tracks if track.net == net)
+        trunks.append(Trunk(net, CHANNEL_MARGIN + TRUNK_WIDTH // 2 + k * TRUNK_PITCH, tuple(roles)))
 
-        # diffusion, implant, threshold adjust
-        y0 = rail_top + TAP_TO_DIFF
-        y1 = y0 + width
-        p.rect(cell, r.DIFF, diff_x0, y0, diff_x1, y1)
-        implant = r.NSDM if polarity == "n" else r.PSDM
-        p.rect(cell, implant, diff_x0 - r.NSD_5A, y0 - r.NSD_5A, diff_x1 + r.NSD_5A, y1 + r.NSD_5A)
-        p.rect(cell, r.LVTN, diff_x0 - r.LVTN_4B, y0 - r.LVTN_4B, diff_x1 + r.LVTN_4B, y1 + r.LVTN_4B)
+    ring_box = (inner_x[0] - p.TAP_WIDTH, 0, inner_x[1] + p.TAP_WIDTH, base + p.TAP_WIDTH)
+    substrate_box = None
+    if group.device_type.polarity == "p":
+        reach = r.DIFFTAP_10 + SUBSTRATE_GAP + p.TAP_WIDTH
+        substrate_box = (ring_box[0] - reach, ring_box[1] - reach, ring_box[2] + reach, ring_box[3] + reach)
 
-        drain_y = {net: y1 + DIFF_TO_TRACKS + TRACK_WIDTH // 2 + index * TRACK_PITCH
-                   for index, net in enumerate(drains)}
-        bar_y = y1 + DIFF_TO_TRACKS + len(drains) * TRACK_PITCH + TRACKS_TO_BAR
-        gate_y = {net: bar_y + p.BAR_HEIGHT + BAR_TO_TRACKS + TRACK_WIDTH // 2 + index * TRACK_PITCH
-                  for index, net in enumerate(gates)}
+    return Plan(group=group, pitch=pitch, gate_x=gate_x, diff_x=(diff_x0, diff_x1), inner_x=inner_x,
+                rows=tuple(rows), top=base, trunks=tuple(trunks), ring_box=ring_box, substrate_box=substrate_box)
 
-        # gates: dummy, units, dummy
-        owners = [None] + [index for index in row for _ in range(fingers)] + [None]
-        gate_x = [diff_x0 + p.SD_WIDTH + k * pitch for k in range(gates_per_row)]
-        for k, x in enumerate(gate_x):
-            p.rect(cell, r.POLY, x, y0 - r.POLY_8, x + length, bar_y)
 
-        # sources and rails go down, drains go up
-        for j in range(gates_per_row + 1):
-            centre = diff_x0 + j * pitch + p.SD_WIDTH // 2
-            low, high = p.sd_contact(cell, centre, y0, y1)
-            is_drain = 0 < j < gates_per_row and ((j - 1) % fingers) % 2 == 1
-            half = p.METAL_COLUMN // 2
-            if is_drain:
-                net = group.devices[owners[j]].drain
-                top = drain_y[net] + r.VIA_1A // 2 + r.VIA_5A
-                p.rect(cell, r.MET1, centre - half, low, centre + half, top)
-                p.via1(cell, centre, drain_y[net])
-                track_spots[net].append((drain_y[net], centre))
-            else:
-                p.rect(cell, r.MET1, centre - half, base, centre + half, high)
+# DRAW
 
-        # poly bars: one a unit, one a dummy
-        bar_top = bar_y + p.BAR_HEIGHT
-        for column, index in enumerate(row):
-            first = 1 + column * fingers
-            x_left, x_right = gate_x[first], gate_x[first + fingers - 1] + length
-            p.rect(cell, r.POLY, x_left, bar_y, x_right, bar_top)
-            centre = (x_left + x_right) // 2
-            box = p.poly_contact(cell, centre, bar_y)
-            net = group.devices[index].gate
-            top = gate_y[net] + r.VIA_1A // 2 + r.VIA_5A
-            p.rect(cell, r.MET1, box[0], box[1], box[2], top)
-            p.via1(cell, centre, gate_y[net])
-            track_spots[net].append((gate_y[net], centre))
-            units.append(Unit(group.devices[index].name, row_index, column,
-                              centre / 1000.0, (y0 + y1) / 2000.0))
-        for side, k in (("left", 0), ("right", gates_per_row - 1)):
-            x = gate_x[k]
-            p.rect(cell, r.POLY, x, bar_y, x + length, bar_top)
-            box = p.poly_contact(cell, x + length // 2, bar_y)
-            # the dummy's gate joins the ring beside it
-            if side == "left":
-                p.rect(cell, r.MET1, inner_x0 - p.TAP_WIDTH // 2, box[1], box[2], box[3])
-            else:
-                p.rect(cell, r.MET1, box[0], box[1], inner_x1 + p.TAP_WIDTH // 2, box[3])
-            dummies.append((row_index, side))
+def _draw_row(cell, plan, row):
+    group = plan.group
+    length = group.length
+    diff_x0, diff_x1 = plan.diff_x
+    inner_x0, inner_x1 = plan.inner_x
+    y0, y1 = row.diff
+    track_y = {(track.role, track.net): track.y for track in row.tracks}
 
-        # met2 tracks from the channel across the row
-        for net, y in list(drain_y.items()) + list(gate_y.items()):
-            p.rect(cell, r.MET2, channel_x0 + CHANNEL_MARGIN // 2, y - TRACK_WIDTH // 2,
-                   diff_x1, y + TRACK_WIDTH // 2)
-            track_spots[net].append((y, None))
+    # tap strip, joined to the ring's columns through the tap
+    p.tap(cell, p.bulk_tap(group.device_type.polarity), inner_x0 - p.TAP_WIDTH, row.base,
+          inner_x1 + p.TAP_WIDTH, row.base + p.TAP_WIDTH,
+          span=(inner_x0 + r.DIFFTAP_3, inner_x1 - r.DIFFTAP_3))
 
-        top_track = max(list(gate_y.values()) + list(drain_y.values()))
-        base = top_track + TRACK_WIDTH // 2 + ROW_TOP_GAP
+    # diffusion, implant, threshold adjust
+    p.rect(cell, r.DIFF, diff_x0, y0, diff_x1, y1)
+    implant = r.NSDM if group.device_type.polarity == "n" else r.PSDM
+    p.rect(cell, implant, diff_x0 - r.NSD_5A, y0 - r.NSD_5A, diff_x1 + r.NSD_5A, y1 + r.NSD_5A)
+    p.rect(cell, r.LVTN, diff_x0 - r.LVTN_4B, y0 - r.LVTN_4B, diff_x1 + r.LVTN_4B, y1 + r.LVTN_4B)
 
-    # top tap strip closes the ring
-    p.tap_strip(cell, polarity, inner_x0 - p.TAP_WIDTH, base, inner_x1 + p.TAP_WIDTH,
-                contact_x0=inner_x0 + r.DIFFTAP_3, contact_x1=inner_x1 - r.DIFFTAP_3)
-    p.tap_column(cell, polarity, inner_x0 - p.TAP_WIDTH, p.TAP_WIDTH, base)
-    p.tap_column(cell, polarity, inner_x1, p.TAP_WIDTH, base)
-    ring_box = (inner_x0 - p.TAP_WIDTH, 0, inner_x1 + p.TAP_WIDTH, base + p.TAP_WIDTH)
-    if polarity == "p":
-        grow = r.DIFFTAP_10
-        p.rect(cell, r.NWELL, ring_box[0] - grow, ring_box[1] - grow, ring_box[2] + grow, ring_box[3] + grow)
+    for x in plan.gate_x:
+        p.rect(cell, r.POLY, x, y0 - r.POLY_8, x + length, row.bar_y)
 
-    # met3 trunks with via2 on every track of their net, labelled as ports
-    for net, x in trunks.items():
-        ys = sorted({y for y, _ in track_spots[net]})
+    # sources on the ring go down to the strip, the rest up to their tracks
+    half = p.METAL_COLUMN // 2
+    for contact in row.contacts:
+        low, high = p.sd_contact(cell, contact.x, y0, y1)
+        if contact.role == "source" and contact.net == group.ring:
+            p.rect(cell, r.MET1, contact.x - half, row.base, contact.x + half, high)
+            continue
+        y = track_y[(contact.role, contact.net)]
+        p.rect(cell, r.MET1, contact.x - half, low, contact.x + half, y + r.VIA_1A // 2 + r.VIA_5A)
+        p.via1(cell, contact.x, y)
+
+    # poly bars: one a unit, one a dummy
+    bar_top = row.bar_y + p.BAR_HEIGHT
+    fingers = group.fingers
+    for column, index in enumerate(group.grid[row.index]):
+        first = 1 + column * fingers
+        x_left, x_right = plan.gate_x[first], plan.gate_x[first + fingers - 1] + length
+        p.rect(cell, r.POLY, x_left, row.bar_y, x_right, bar_top)
+        centre = (x_left + x_right) // 2
+        box = p.poly_contact(cell, centre, row.bar_y)
+        y = track_y[("gate", group.devices[index].gate)]
+        p.rect(cell, r.MET1, box[0], box[1], box[2], y + r.VIA_1A // 2 + r.VIA_5A)
+        p.via1(cell, centre, y)
+    for side, x in (("left", plan.gate_x[0]), ("right", plan.gate_x[-1])):
+        p.rect(cell, r.POLY, x, row.bar_y, x + length, bar_top)
+        box = p.poly_contact(cell, x + length // 2, row.bar_y)
+        # the dummy's gate joins the ring beside it
+        if side == "left":
+            p.rect(cell, r.MET1, inner_x0 - p.TAP_WIDTH // 2, box[1], box[2], box[3])
+        else:
+            p.rect(cell, r.MET1, box[0], box[1], inner_x1 + p.TAP_WIDTH // 2, box[3])
+
+    # met2 tracks from the channel across the row, past a via on the last contact
+    end = diff_x1 - p.SD_WIDTH // 2 + r.VIA_1A // 2 + r.MET2_5
+    for track in row.tracks:
+        p.rect(cell, r.MET2, CHANNEL_MARGIN // 2, track.y - TRACK_WIDTH // 2, end, track.y + TRACK_WIDTH // 2)
+
+
+def _draw_rings(cell, plan):
+    group = plan.group
+    doping = p.bulk_tap(group.device_type.polarity)
+    inner_x0, inner_x1 = plan.inner_x
+    p.tap(cell, doping, inner_x0 - p.TAP_WIDTH, plan.top, inner_x1 + p.TAP_WIDTH, plan.top + p.TAP_WIDTH,
+          span=(inner_x0 + r.DIFFTAP_3, inner_x1 - r.DIFFTAP_3))
+    p.tap(cell, doping, inner_x0 - p.TAP_WIDTH, p.TAP_WIDTH, inner_x0, plan.top)
+    p.tap(cell, doping, inner_x1, p.TAP_WIDTH, inner_x1 + p.TAP_WIDTH, plan.top)
+    box = plan.ring_box
+    x_label = (box[0] + box[2]) // 2
+    p.label(cell, r.MET1_LABEL, r.MET1_PIN, group.ring, x_label, p.TAP_WIDTH // 2,
+            (x_label - p.TAP_WIDTH // 2, 0, x_label + p.TAP_WIDTH // 2, p.TAP_WIDTH))
+    if plan.substrate_box is None:
+        return
+
+    # a pfet array's well, and the p-tap ring that ties the substrate around it
+    p.well(cell, *box)
+    outer = plan.substrate_box
+    p.guard_ring(cell, "p", outer[0] + p.TAP_WIDTH, outer[1] + p.TAP_WIDTH,
+                 outer[2] - p.TAP_WIDTH, outer[3] - p.TAP_WIDTH)
+    y_label = outer[1] + p.TAP_WIDTH // 2
+    p.label(cell, r.MET1_LABEL, r.MET1_PIN, group.substrate, x_label, y_label,
+            (x_label - p.TAP_WIDTH // 2, outer[1], x_label + p.TAP_WIDTH // 2, outer[1] + p.TAP_WIDTH))
+
+
+def _draw_trunks(cell, plan):
+    """met3 trunks with a via2 on every track of their net, labelled as ports."""
+    for trunk in plan.trunks:
+        ys = sorted({track.y for row in plan.rows for track in row.tracks if track.net == trunk.net})
         if not ys:
             continue
         reach = r.VIA2_1A // 2 + r.MET3_4 + r.GRID
         y_low = ys[0] - reach
         y_high = max(ys[-1] + reach, y_low + r.MET3_6 // TRUNK_WIDTH + r.GRID)
-        box = (x - TRUNK_WIDTH // 2, y_low, x + TRUNK_WIDTH // 2, y_high)
+        box = (trunk.x - TRUNK_WIDTH // 2, y_low, trunk.x + TRUNK_WIDTH // 2, y_high)
         p.rect(cell, r.MET3, *box)
         for y in ys:
-            p.via2(cell, x, y)
-        p.label(cell, r.MET3_LABEL, r.MET3_PIN, net, x, y_high - TRUNK_WIDTH // 2,
+            p.via2(cell, trunk.x, y)
+        p.label(cell, r.MET3_LABEL, r.MET3_PIN, trunk.net, trunk.x, y_high - TRUNK_WIDTH // 2,
                 (box[0], y_high - TRUNK_WIDTH, box[2], y_high))
-    ring_label_x = (ring_box[0] + ring_box[2]) // 2
-    p.label(cell, r.MET1_LABEL, r.MET1_PIN, group.ring, ring_label_x, p.TAP_WIDTH // 2,
-            (ring_label_x - p.TAP_WIDTH // 2, 0, ring_label_x + p.TAP_WIDTH // 2, p.TAP_WIDTH))
 
-    return Array(cell=cell, units=units, dummies=dummies, trunks=trunks, ring_box=ring_box)
+
+def draw(plan):
+    cell = gdstk.Cell(plan.group.name)
+    for row in plan.rows:
+        _draw_row(cell, plan, row)
+    _draw_rings(cell, plan)
+    _draw_trunks(cell, plan)
+    return cell
+
+
+def build(group):
+    """Plan and draw the array of a checked group; returns an Array and writes nothing."""
+    layout_plan = plan(group)
+    return Array(cell=draw(layout_plan), plan=layout_plan, units=layout_plan.units, dummies=layout_plan.dummies,
+                 trunks={trunk.net: trunk.x for trunk in layout_plan.trunks}, ring_box=layout_plan.ring_box)
 
 
 def write(array, path):
