@@ -7,7 +7,7 @@ CONFIGS := cdba biasgen cdba_biased
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv views netlists lock test signoff clean
+.PHONY: all venv views netlists lock test signoff clean cdu-op
 
 all: signoff
 
@@ -44,3 +44,6 @@ signoff: views
 
 clean:
 	rm -rf build
+
+cdu-op:
+	designs/cdu/cdu_op.sh tt 27

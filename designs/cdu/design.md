@@ -89,7 +89,7 @@ With MI_n's ro at tt (131 kohm) and gm(MS) = 158.6 uS, the plain FVF's loop gain
 
 ## Hand against ngspice at tt
 
-HUNT's gm/ID tables are not built yet, so the ngspice figures below come from this single op run. Each device is biased by an ideal current source, and a gate servo (a VCVS of gain 1000) holds the nfet's VDS at 0.6 V and the pfets' VSD at 0.5 V. MPB is therefore run at VSD = 0.5 V here, not as a diode. VDS,sat in the ngspice column is BSIM's vdsat.
+HUNT's gm/ID tables are not built yet, so the ngspice figures below come from a single op run, `make cdu-op`. Each device is biased by an ideal current source, and a gate servo (a VCVS of gain 1000) holds the nfet's VDS at 0.6 V and the pfets' VSD at 0.5 V. MPB is therefore run at VSD = 0.5 V here, not as a diode. VDS,sat in the ngspice column is BSIM's vdsat.
 
 | device | bias | figure | hand | ngspice |
 | --- | --- | --- | --- | --- |
@@ -105,48 +105,16 @@ HUNT's gm/ID tables are not built yet, so the ngspice figures below come from th
 
 VGS agrees within 2 mV because the reference points sit close to the design points. The hand gm/ID is about 5 % high, since the model has no mobility degradation. The hand VDS,sat lies 60 to 70 mV above BSIM's vdsat because the two define the knee differently, so the hand headroom check is the conservative one.
 
-The deck, run as `OMP_NUM_THREADS=1 ngspice -b cdu_op.cir` with PDK_ROOT at /opt/pdk:
-
-```
-* cdu first-cut operating points
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-vn vn 0 0.6
-vp vp 0 -0.5
-
-* ID-set points, the gate servo holds the drain at vn or vp
-ims 0 dms 30u
-ems gms 0 dms vn 1000
-xms dms gms 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=3.9 nf=2 m=4
-imi dmi 0 60u
-emi gmi 0 dmi vp 1000
-xmi dmi gmi 0 0 sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=2 m=12
-ipb dpb 0 10u
-epb gpb 0 dpb vp 1000
-xpb dpb gpb 0 0 sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=2 m=2
-
-* reference points for the hand calculation, fixed gate voltage
-vgn gnr 0 0.75
-xnr vn gnr 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=3.9 nf=2 m=4
-vgp gpr 0 -0.70
-xpr vp gpr 0 0 sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=2 m=2
-
-.control
-op
-show m.xms.msky130_fd_pr__nfet_01v8_lvt m.xnr.msky130_fd_pr__nfet_01v8_lvt : id vgs vds vth vdsat gm gmbs gds
-show m.xmi.msky130_fd_pr__pfet_01v8_lvt m.xpb.msky130_fd_pr__pfet_01v8_lvt m.xpr.msky130_fd_pr__pfet_01v8_lvt : id vgs vds vth vdsat gm gmbs gds
-.endc
-.end
-```
+The deck is `cdu_op.cir` beside this note. `make cdu-op` runs it at tt and 27 C, and `designs/cdu/cdu_op.sh CORNER TEMP` runs it at any corner section and temperature. The script writes the deck into its own folder under `build/cdu_op/`, with the corner library line taken from `$PDK_ROOT` and the `.temp` line above the committed body. It also copies the kit's spinit into that folder and runs ngspice on one thread.
 
 Note the following about this deck:
 
-- The run folder must hold the kit's `spinit` copied to `.spiceinit` (`set ngbehavior=hsa`). Without it ngspice bins the models by total W instead of W per finger. Several nfet lvt bins then fail the BSIM parameter check (negative Pclm, and negative Vsat at 85 C), and one device drawn as four units differs from the same device as one instance by 15 mV in VGS. HUNT's tables and benches need the same setting.
+- The run folder must hold the kit's `spinit` from `$PDK_ROOT/sky130A/libs.tech/ngspice/` copied to `.spiceinit` (`set ngbehavior=hsa`), which `cdu_op.sh` does. Without it ngspice bins the models by total W instead of W per finger. Several nfet lvt bins then fail the BSIM parameter check (negative Pclm, and negative Vsat at 85 C), and one device drawn as four units differs from the same device as one instance by 15 mV in VGS. HUNT's tables and benches need the same setting.
 - `m=` on the kit subcircuit keeps the deck short. With the setting above it gives the same nominal operating point as separate unit instances (0.7993 V in both cases for MS). The netlister still writes every unit as its own instance.
 
 ## Corners
 
-The same deck was run at the other six corners with the `.lib` section and `.temp` changed. It contains MOS devices only, so the corners' resistor and capacitor settings do not enter. The headroom sum uses the corner's supply, with V(A) = -vdd/2 + VGS(MS) for a plain FVF. The margin is VDD - V(A) - vdsat(MI_n) - 50 mV.
+The table comes from `cdu_op.sh` at tt and 27 C and at six other corners, at -40 C for the cold ones and 85 C for the hot ones (`designs/cdu/cdu_op.sh ss 85` for ss_hot). The deck contains MOS devices only, so the corners' resistor and capacitor settings do not enter. The headroom sum uses the corner's supply, with V(A) = -vdd/2 + VGS(MS) for a plain FVF. The margin is VDD - V(A) - vdsat(MI_n) - 50 mV.
 
 | corner | VGS(MS) (V) | gm/ID(MS) (1/V) | V(A) (V) | VDD - V(A) (V) | vdsat(MI_n) (V) | margin (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
