@@ -30,14 +30,27 @@ MCn  MS_n MS_n MCn
 
 ## As laid out
 
-The group descriptions `cdu_sinks.toml` and `cdu_sources.toml` beside this note carry these sizes and patterns. The tiler puts a dummy finger at each row end and a tap strip under every row, and `signoff run signoff/cdba.toml` on the first-cut layouts gave:
+The group descriptions `cdu_sinks.toml` and `cdu_sources.toml` beside this note carry these sizes and patterns. The tiler puts a dummy finger at each row end, a tap strip under every row and a guard ring of the bulk's tap around the array. `cdu_sources` also has a p-tap ring on VSS outside its n-well, so that the cell ties its own substrate. `signoff run signoff/cdba.toml` on the first-cut layouts gave:
 
 | cell | outline (um) | area (um2) | devices matched in LVS | wiring capacitance |
 | --- | --- | --- | --- | --- |
 | cdu_sinks | 89.8 by 26.2 | 2355 | 24 (16 units, 8 dummies) | 231 fF in all, about 92 fF on each of A_p and A_n |
-| cdu_sources | 70.2 by 23.8 | 1669 | 30 (26 units, 4 dummies) | 385 fF in all, 41 fF on Z |
+| cdu_sources | 71.7 by 25.3 | 1813 | 30 (26 units, 4 dummies) | 398 fF in all, 41 fF on Z |
 
-The wiring on node A is small against the roughly 1.4 pF of gate that MS and its copy put there, so the FVF's bandwidth estimate in the plan stands for this cell. The wiring figures are Magic's coupling capacitances in signoff's extracted netlist, with no wire resistance.
+The wiring on node A is small against the roughly 1.4 pF of gate that MS and its copy put there, so the FVF's bandwidth estimate in the plan stands for this cell. The wiring figures are Magic's coupling capacitances in signoff's extracted netlist, with no wire resistance. The p-tap ring added 144 um2 (9%) to `cdu_sources`.
+
+### Where the area goes
+
+`hunt layout` prints the drawn gate area of each array from its GDS, active units and dummies apart:
+
+| cell | active gate (um2) | dummy gate (um2) | cell (um2) | active share |
+| --- | --- | --- | --- | --- |
+| cdu_sinks | 499.2 | 124.8 | 2354.9 | 21.2% |
+| cdu_sources | 624.0 | 48.0 | 1812.8 | 34.4% |
+
+The band of tracks and poly bars above each row costs the most. Every row carries its drain tracks, the poly bar with the gate contacts and its gate tracks, 3.37 um in `cdu_sinks` and 4.41 um in `cdu_sources`, against fingers of 1.95 um and 6 um. In `cdu_sinks` the four bands take 51% of the cell's height and the fingers only 30%. The tap strips with their gap to the diffusion take another 16%. Across a row, the active fingers take 71% of the width in both cells. The next cost is the dummies of `cdu_sinks`, whose fingers are as long as the units' (8 um), so the eight of them take 16 um of every 89.8 um row. The channel with the met3 trunks takes 4.6 um and 3.8 um.
+
+Fewer and wider rows would shrink the bands' share. That changes the devices' fingers, so it waits for the sizer.
 
 ## Hand calculation
 
