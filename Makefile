@@ -3,11 +3,13 @@ VENV := .venv
 HUNT := $(VENV)/bin/hunt
 CELLS := cdu_sinks cdu_sources
 CONFIGS := cdba biasgen cdba_biased
+SOURCES := $(wildcard hunt/*.py hunt/compiler/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sample_pair.spice
+SAMPLES := build/gds/samples/.written
 
-.PHONY: all venv views netlists lock test signoff clean cdu-op
+.PHONY: all venv views netlists lock test signoff samples-signoff clean cdu-op
 
 all: signoff
 
@@ -19,13 +21,21 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
-build/gds/%.gds: designs/cdu/%.toml $(VENV)/.installed $(wildcard hunt/*.py hunt/compiler/*.py)
+build/gds/%.gds: designs/cdu/%.toml $(VENV)/.installed $(SOURCES)
 	$(HUNT) layout $< -o $@
 
-build/netlist/%.spice: designs/cdu/%.toml $(VENV)/.installed $(wildcard hunt/*.py hunt/compiler/*.py)
+build/netlist/%.spice: designs/cdu/%.toml $(VENV)/.installed $(SOURCES)
 	$(HUNT) netlist $< -o $@
 
-views: $(GDS) $(NETLISTS)
+build/netlist/%.spice: designs/samples/%.toml $(VENV)/.installed $(SOURCES)
+	$(HUNT) netlist $< -o $@
+
+# the test-cell library, one GDS a cell
+$(SAMPLES): designs/samples/library.toml $(wildcard designs/samples/*.toml) $(VENV)/.installed $(SOURCES)
+	$(HUNT) samples $< -o $(@D)
+	touch $@
+
+views: $(GDS) $(NETLISTS) $(SAMPLES)
 
 # committed copies of the generated netlists, which signoff holds equal to the rebuilt ones
 netlists: $(NETLISTS)
@@ -37,10 +47,16 @@ lock:
 test: $(VENV)/.installed
 	$(VENV)/bin/python -m pytest -q
 
+# the test-cell library has no rows of the specification
+samples-signoff: views
+	signoff run signoff/samples.toml --only drc,lvs,rebuilt
+
 signoff: views
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml || status=1; \
-	done; exit $$status
+	done; \
+	$(MAKE) --no-print-directory samples-signoff || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -36,3 +36,11 @@ def device_type(name):
         known = ", ".join(sorted(DEVICES))
         raise HuntError(f"unknown device '{name}': HUNT draws {known}")
     return DEVICES[short]
+
+
+def check_size(width_um, length_um):
+    """Refuse a finger narrower or shorter than HUNT draws."""
+    if length_um < MIN_L_UM - 1e-9:
+        raise HuntError(f"L = {length_um} um is below the {MIN_L_UM} um that HUNT's tables start at")
+    if width_um < MIN_W_UM - 1e-9:
+        raise HuntError(f"W = {width_um} um per finger is below the kit's {MIN_W_UM} um (difftap.2)")

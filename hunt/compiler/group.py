@@ -1,12 +1,10 @@
 """Group descriptions: the matched devices of one array and their placement pattern."""
 
 import re
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
-from hunt.kit import MIN_L_UM, MIN_W_UM, HuntError, check_kit, device_type
-from hunt.compiler.rules import GRID
+from hunt import reading
+from hunt.kit import HuntError, check_kit, check_size, device_type
 
 NET_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 PATTERNS = ("common-centroid", "interdigitated")
@@ -48,15 +46,7 @@ class Group:
 
 def load(path):
     """Read and check a group description; nothing is written."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise HuntError(f"{path}: cannot read the group description ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise HuntError(f"{path}: garbled group description: {error}") from None
+    data = reading.read(path, "group description")
     try:
         return parse(data)
     except HuntError as error:
@@ -64,21 +54,7 @@ def load(path):
 
 
 def _take(data, key, kind, where="group"):
-    if key not in data:
-        raise HuntError(f"{where} has no '{key}'")
-    value = data[key]
-    if kind is float and isinstance(value, int) and not isinstance(value, bool):
-        value = float(value)
-    if not isinstance(value, kind) or isinstance(value, bool):
-        raise HuntError(f"{where}: '{key}' must be {kind.__name__}, not {value!r}")
-    return value
-
-
-def _nm(value_um, what):
-    nm = value_um * 1000.0
-    if abs(nm / GRID - round(nm / GRID)) > 1e-6:
-        raise HuntError(f"{what} of {value_um} um is off the {GRID} nm grid")
-    return int(round(nm))
+    return reading.take(data, key, kind, where)
 
 
 def parse(data):
@@ -95,11 +71,8 @@ def parse(data):
     kind = device_type(_take(data, "device", str))
 
     length_um = _take(data, "l", float)
-    if length_um < MIN_L_UM - 1e-9:
-        raise HuntError(f"L = {length_um} um is below the {MIN_L_UM} um that HUNT's tables start at")
     width_um = _take(data, "finger_w", float)
-    if width_um < MIN_W_UM - 1e-9:
-        raise HuntError(f"W = {width_um} um per finger is below the kit's {MIN_W_UM} um (difftap.2)")
+    check_size(width_um, length_um)
     fingers = _take(data, "fingers", int)
     if fingers < 2 or fingers % 2:
         raise HuntError(f"fingers = {fingers}: a unit needs an even number of fingers, so that units share sources")
@@ -179,8 +152,8 @@ def parse(data):
     if not isinstance(ports, list) or sorted(ports) != sorted(rails + nets):
         raise HuntError(f"ports must list exactly the nets {sorted(rails + nets)}")
 
-    return Group(name=name, kit=data["kit"], device_type=kind, finger_w=_nm(width_um, "W"),
-                 length=_nm(length_um, "L"), fingers=fingers, rows=rows, ring=ring, substrate=substrate,
+    return Group(name=name, kit=data["kit"], device_type=kind, finger_w=reading.to_nm(width_um, "W"),
+                 length=reading.to_nm(length_um, "L"), fingers=fingers, rows=rows, ring=ring, substrate=substrate,
                  source=sources[0], devices=tuple(devices), grid=grid, ports=tuple(ports))
 
 

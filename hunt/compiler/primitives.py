@@ -71,7 +71,12 @@ def sd_contact(cell, x_centre, y0, y1):
 
 def _min_area(low, high, width, area):
     """Stretch a span of the given width symmetrically until it has the area."""
-    short = r.on_grid(-(-area // width)) - (high - low)
+    return _at_least(low, high, r.on_grid(-(-area // width)))
+
+
+def _at_least(low, high, size):
+    """Widen a span symmetrically to size."""
+    short = size - (high - low)
     if short <= 0:
         return low, high
     grow = r.on_grid((short + 1) // 2)
@@ -176,7 +181,10 @@ def guard_ring(cell, doping, x0, y0, x1, y1):
 def well(cell, x0, y0, x1, y1):
     """An n-well that encloses an n-tap or p-diffusion box by the kit's margin."""
     grow = max(r.DIFFTAP_8, r.DIFFTAP_10)
-    rect(cell, r.NWELL, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    # Widen to NWELL_1: a box under 0.48 um, such as a short tap, would leave the well too narrow.
+    x0, x1 = _at_least(x0 - grow, x1 + grow, r.NWELL_1)
+    y0, y1 = _at_least(y0 - grow, y1 + grow, r.NWELL_1)
+    rect(cell, r.NWELL, x0, y0, x1, y1)
 
 
 def substrate_tap(cell, x0, y0, length):

@@ -73,6 +73,7 @@ NPC_2 = 270              # spacing
 NSD_1 = 380              # nsdm width
 NSD_2 = 380              # nsdm spacing
 NSD_5A = 125             # nsdm enclosure of diffusion or tap
+PSD_2 = 380              # psdm spacing
 PSD_5A = 125             # psdm enclosure of diffusion or tap
 LVTN_1A = 380            # width
 LVTN_2 = 380             # spacing

@@ -1,0 +1,4 @@
+* sample_pfet_w1p235_l0p775: one pfet_01v8_lvt finger, its body on an n-tap in its n-well, and a substrate p-tap
+.subckt sample_pfet_w1p235_l0p775 D G S B VSS
+X0 D G S B sky130_fd_pr__pfet_01v8_lvt w=1.235 l=0.775 nf=1
+.ends sample_pfet_w1p235_l0p775

@@ -1,0 +1,38 @@
+"""Reading the designer's TOML descriptions."""
+
+import tomllib
+from pathlib import Path
+
+from hunt.compiler.rules import GRID
+from hunt.kit import HuntError
+
+
+def read(path, what):
+    """The table of a TOML file, or a refusal that names the file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise HuntError(f"{path}: cannot read the {what} ({error.strerror})") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise HuntError(f"{path}: garbled {what}: {error}") from None
+
+
+def take(data, key, kind, where):
+    if key not in data:
+        raise HuntError(f"{where} has no '{key}'")
+    value = data[key]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise HuntError(f"{where}: '{key}' must be {kind.__name__}, not {value!r}")
+    return value
+
+
+def to_nm(value_um, what):
+    nm = value_um * 1000.0
+    if abs(nm / GRID - round(nm / GRID)) > 1e-6:
+        raise HuntError(f"{what} of {value_um} um is off the {GRID} nm grid")
+    return int(round(nm))

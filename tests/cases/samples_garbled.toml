@@ -1,0 +1,7 @@
+kit = "sky130A"
+
+[[cell]]
+name = "sample_ptap"
+kind = "tap"
+doping = "p"
+length = [0.41

@@ -2,15 +2,16 @@
 
 HUNT sizes and lays out low-voltage current-mode blocks on sky130A. It is proved on a 1.2 V CDBA (a current differencing buffered amplifier with an FVF current-differencing stage and a DFVF class-AB buffer) and on its bias generator with start-up. The CDBA's differencing unit is folded, so that every signal mirror has both drains at AGND. Its mirrors are nfet arrays (MS_p/MCp and MS_n/MCn), fed by pfet sources mirrored from IBIAS.
 
-The compiler draws every device from HUNT's own sky130A primitives. A group description (devices, units per device, pattern) goes to the tiler, which draws a matched array with a dummy at each row end, a tap strip under every row, a guard ring, gate and drain straps on met2 per net and met3 trunks labelled as ports. The netlister writes the matching subcircuit on its own code path, one kit instance per unit.
+The compiler draws every device from HUNT's own sky130A primitives. A group description (devices, units per device, pattern) goes to the tiler, which first plans the array (rows, units, dummies, tracks and trunks) and then draws it: a dummy at each row end, a tap strip under every row, a guard ring, gate, drain and tail-source tracks on met2 per net and met3 trunks labelled as ports. A pfet array also gets a p-tap ring on VSS outside its n-well, so that every cell ties its own substrate. The netlister writes the matching subcircuit on its own code path, one kit instance per unit.
 
 ## Status
 
 | part | state |
 | --- | --- |
 | primitives, tiler, netlister | built, with tests |
+| test-cell library (`designs/samples`) | fingers at their limit sizes beside their taps, taps, rings, via stacks and a common-centroid pair with a tail node; passes signoff's drc and lvs in CI |
 | `cdu_sinks` (MS_p, MCp, MS_n, MCn, common-centroid) | laid out at first-cut hand sizes (designs/cdu/design.md), passes signoff's drc, lvs and pex |
-| `cdu_sources` (MPB, MI_p, MI_n, MZ at 1 : 3 : 6 : 3) | laid out at first-cut hand sizes, passes signoff's drc, lvs and pex |
+| `cdu_sources` (MPB, MI_p, MI_n, MZ at 1 : 3 : 6 : 3) | laid out at first-cut hand sizes with a substrate ring, passes signoff's drc, lvs and pex |
 | gm/ID tables, sizer, benches, buffer, bias generator, whole CDBA | not built; each stands in `signoff/pending` |
 
 ## Tools
@@ -27,14 +28,15 @@ Pass the tests:
 
     make test
 
-`make lock` copies the locked specification from the shared folder, and `make netlists` renews the committed netlists in `netlists/` after a change to a group description.
+`make views` builds every layout and netlist, the test-cell library included, and `make samples-signoff` runs the library through signoff's drc, lvs and rebuilt checks (it has no rows of the specification). `hunt layout` and `hunt area FILE.gds` print each array's drawn gate area, active units and dummies apart, against its cell area. `make lock` copies the locked specification from the shared folder, and `make netlists` renews the committed netlists in `netlists/` after a change to a group description. `make cdu-op` runs the differencing unit's first-cut operating-point deck, which takes the kit from `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | folder | contents |
 | --- | --- |
-| `hunt/` | the package: `compiler/` (rules, primitives, group descriptions, tiler), `netlist.py`, `cli.py` |
-| `designs/cdu/` | group descriptions of the differencing unit's arrays and their design note |
+| `hunt/` | the package: `compiler/` (rules, primitives, group descriptions, tiler, test cells, gate-area figure), `netlist.py`, `cli.py` |
+| `designs/cdu/` | group descriptions of the differencing unit's arrays, their design note and operating-point deck |
+| `designs/samples/` | the test-cell library's description and schematics |
 | `netlists/` | generated subcircuits, held equal to the rebuilt ones by signoff |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | tests; `cases/` holds their inputs |
