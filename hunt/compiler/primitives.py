@@ -12,6 +12,7 @@ METAL_COLUMN = r.VIA_1A + 2 * r.VIA_4A            # met1 column that takes mcon 
 TAP_WIDTH = 500                                   # tap strips and rings
 BAR_HEIGHT = r.LICON_1 + 2 * r.LICON_8A          # poly bar above the fingers
 PAD = r.LICON_1 + 2 * r.LI_5                      # li1 pad on a poly contact
+WELL_MARGIN = max(r.DIFFTAP_8, r.DIFFTAP_10)      # n-well around p-diffusion or n-tap
 
 
 def snap(value):
@@ -180,7 +181,7 @@ def guard_ring(cell, doping, x0, y0, x1, y1):
 
 def well(cell, x0, y0, x1, y1):
     """An n-well that encloses an n-tap or p-diffusion box by the kit's margin."""
-    grow = max(r.DIFFTAP_8, r.DIFFTAP_10)
+    grow = WELL_MARGIN
     # Widen to NWELL_1: a box under 0.48 um, such as a short tap, would leave the well too narrow.
     x0, x1 = _at_least(x0 - grow, x1 + grow, r.NWELL_1)
     y0, y1 = _at_least(y0 - grow, y1 + grow, r.NWELL_1)

@@ -25,8 +25,7 @@ VIA_TOPS = {"met1": (r.MET1_LABEL, r.MET1_PIN), "met2": (r.MET2_LABEL, r.MET2_PI
             "met3": (r.MET3_LABEL, r.MET3_PIN)}
 
 # PLAN, nm
-WELL_MARGIN = max(r.DIFFTAP_8, r.DIFFTAP_10)
-BODY_GAP = 2 * WELL_MARGIN                # body tap to the finger's diffusion, implants apart
+BODY_GAP = 2 * p.WELL_MARGIN              # body tap to the finger's diffusion, implants apart
 TAP_LEAST = r.LICON_1 + 2 * r.LICON_7     # shortest tap bar
 WELL_TO_TAP = 400                         # n-well edge to the substrate tap outside it, over difftap.11
 RING_HOLE = 2 * r.PSD_5A + r.PSD_2        # smallest side of an empty ring's hole
@@ -172,7 +171,7 @@ def draw_finger(sample):
     if polarity == "p":
         # one n-well over the finger and its n-tap
         _, well_y0, well_x1, well_y1 = _boxes(cell, r.NWELL)[0]
-        p.rect(cell, r.NWELL, body[0] - WELL_MARGIN, well_y0, well_x1, well_y1)
+        p.rect(cell, r.NWELL, body[0] - p.WELL_MARGIN, well_y0, well_x1, well_y1)
 
         # substrate tap right of the well, its psdm apart from the finger's
         left = max(well_x1 + WELL_TO_TAP, x1 + 2 * r.PSD_5A + r.PSD_2)
@@ -195,7 +194,7 @@ def draw_tap(sample):
 
 def _substrate_below(cell, x0, well_y0, length):
     """A substrate p-tap under an n-tap whose bottom edge is well_y0, outside its well."""
-    y0 = well_y0 - WELL_MARGIN - WELL_TO_TAP - p.TAP_WIDTH
+    y0 = well_y0 - p.WELL_MARGIN - WELL_TO_TAP - p.TAP_WIDTH
     p.substrate_tap(cell, x0, y0, length)
     _pin(cell, "VSS", (x0, y0, x0 + length, y0 + p.TAP_WIDTH))
 

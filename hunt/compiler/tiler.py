@@ -184,7 +184,7 @@ def plan(group):
     ring_box = (inner_x[0] - p.TAP_WIDTH, 0, inner_x[1] + p.TAP_WIDTH, base + p.TAP_WIDTH)
     substrate_box = None
     if group.device_type.polarity == "p":
-        reach = r.DIFFTAP_10 + SUBSTRATE_GAP + p.TAP_WIDTH
+        reach = p.WELL_MARGIN + SUBSTRATE_GAP + p.TAP_WIDTH
         substrate_box = (ring_box[0] - reach, ring_box[1] - reach, ring_box[2] + reach, ring_box[3] + reach)
 
     return Plan(group=group, pitch=pitch, gate_x=gate_x, diff_x=(diff_x0, diff_x1), inner_x=inner_x,
