@@ -1,3 +1,4 @@
+import gdstk
 import pytest
 
 from hunt import cli
@@ -52,8 +53,37 @@ def test_cut_gds_is_refused(tmp_path):
         measure.gate_area(path)
 
 
+def strip(tmp_path, lengths):
+    """One diffusion strip crossed by poly fingers of the given lengths, um, left to right."""
+    cell = gdstk.Cell("strip")
+    cell.add(gdstk.rectangle((0, 0), (2 * len(lengths) + 1, 1), layer=65, datatype=20))
+    for index, length in enumerate(lengths):
+        x = 1 + 2 * index
+        cell.add(gdstk.rectangle((x, -0.2), (x + length, 1.2), layer=66, datatype=20))
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    path = tmp_path / "strip.gds"
+    library.write_gds(str(path))
+    return path
+
+
+@pytest.mark.parametrize("lengths", [[0.5, 0.6, 0.7, 0.4], [0.4, 0.7, 0.6, 0.5]])
+def test_the_end_fingers_are_the_dummies(lengths, tmp_path):
+    figures = measure.gate_area(strip(tmp_path, lengths))
+    assert figures.dummy_um2 == pytest.approx(lengths[0] + lengths[-1], abs=1e-9)
+    assert figures.active_um2 == pytest.approx(sum(lengths[1:-1]), abs=1e-9)
+
+
+def test_three_fingers_make_the_shortest_row(tmp_path):
+    assert measure.gate_area(strip(tmp_path, [0.5, 0.5, 0.5])).active_um2 == pytest.approx(0.5, abs=1e-9)
+
+
+def test_two_fingers_are_no_row(tmp_path):
+    with pytest.raises(HuntError, match="holds 2 gates"):
+        measure.gate_area(strip(tmp_path, [0.5, 0.5]))
+
+
 def test_a_lone_finger_is_no_array(tmp_path):
-    import gdstk
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(primitives.unit_finger("finger", "n", 420, 350))
     path = tmp_path / "finger.gds"
@@ -65,3 +95,12 @@ def test_a_lone_finger_is_no_array(tmp_path):
 def test_area_command_refuses_with_a_clear_error(tmp_path, capsys):
     assert cli.main(["area", str(tmp_path / "none.gds")]) == 2
     assert "no such GDS file" in capsys.readouterr().err
+
+
+def test_two_top_cells_are_refused(tmp_path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(primitives.unit_finger("one", "n", 420, 350), primitives.unit_finger("two", "n", 420, 350))
+    path = tmp_path / "two.gds"
+    library.write_gds(str(path))
+    with pytest.raises(HuntError, match="2 top cells"):
+        measure.gate_area(path)
