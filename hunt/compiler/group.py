@@ -157,7 +157,6 @@ def parse(data):
                  source=sources[0], devices=tuple(devices), grid=grid, ports=tuple(ports))
 
 
-
 # PATTERNS
 
 def spread(counts, length):

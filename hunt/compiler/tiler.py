@@ -71,7 +71,6 @@ class Row:
 class Plan:
     """Everything the array needs, placed, before anything is drawn."""
     group: object
-    pitch: int
     gate_x: tuple             # left edge of every poly finger of a row
     diff_x: tuple
     inner_x: tuple            # inner edges of the ring's columns
@@ -81,16 +80,18 @@ class Plan:
     ring_box: tuple           # outer box of the bulk ring
     substrate_box: tuple      # outer box of a pfet array's p-tap ring, or None
 
+    def unit_span(self, column):
+        """Left edge of a unit's first finger and right edge of its last, nm."""
+        first = 1 + column * self.group.fingers
+        return self.gate_x[first], self.gate_x[first + self.group.fingers - 1] + self.group.length
+
     @property
     def units(self):
         found = []
-        fingers = self.group.fingers
         for row in self.rows:
             y = (row.diff[0] + row.diff[1]) / 2000.0
             for column, index in enumerate(self.group.grid[row.index]):
-                first = 1 + column * fingers
-                x_left = self.gate_x[first]
-                x_right = self.gate_x[first + fingers - 1] + self.group.length
+                x_left, x_right = self.unit_span(column)
                 found.append(Unit(self.group.devices[index].name, row.index, column,
                                   (x_left + x_right) / 2000.0, y))
         return found
@@ -107,10 +108,15 @@ class Plan:
 class Array:
     cell: object
     plan: Plan
-    units: list
-    dummies: list             # (row, side) of each dummy finger
-    trunks: dict              # net -> x of its met3 trunk, nm
-    ring_box: tuple           # outer box of the guard ring, nm
+
+    @property
+    def units(self):
+        return self.plan.units
+
+    @property
+    def dummies(self):
+        """(row, side) of each dummy finger."""
+        return self.plan.dummies
 
     def centroid(self, device):
         mine = [unit for unit in self.units if unit.device == device]
@@ -187,7 +193,7 @@ def plan(group):
         reach = p.WELL_MARGIN + SUBSTRATE_GAP + p.TAP_WIDTH
         substrate_box = (ring_box[0] - reach, ring_box[1] - reach, ring_box[2] + reach, ring_box[3] + reach)
 
-    return Plan(group=group, pitch=pitch, gate_x=gate_x, diff_x=(diff_x0, diff_x1), inner_x=inner_x,
+    return Plan(group=group, gate_x=gate_x, diff_x=(diff_x0, diff_x1), inner_x=inner_x,
                 rows=tuple(rows), top=base, trunks=tuple(trunks), ring_box=ring_box, substrate_box=substrate_box)
 
 
@@ -228,10 +234,8 @@ def _draw_row(cell, plan, row):
 
     # poly bars: one a unit, one a dummy
     bar_top = row.bar_y + p.BAR_HEIGHT
-    fingers = group.fingers
     for column, index in enumerate(group.grid[row.index]):
-        first = 1 + column * fingers
-        x_left, x_right = plan.gate_x[first], plan.gate_x[first + fingers - 1] + length
+        x_left, x_right = plan.unit_span(column)
         p.rect(cell, r.POLY, x_left, row.bar_y, x_right, bar_top)
         centre = (x_left + x_right) // 2
         box = p.poly_contact(cell, centre, row.bar_y)
@@ -307,8 +311,7 @@ def draw(plan):
 def build(group):
     """Plan and draw the array of a checked group; returns an Array and writes nothing."""
     layout_plan = plan(group)
-    return Array(cell=draw(layout_plan), plan=layout_plan, units=layout_plan.units, dummies=layout_plan.dummies,
-                 trunks={trunk.net: trunk.x for trunk in layout_plan.trunks}, ring_box=layout_plan.ring_box)
+    return Array(cell=draw(layout_plan), plan=layout_plan)
 
 
 def write(array, path):
