@@ -1,15 +1,18 @@
 PYTHON ?= python3
 VENV := .venv
-HUNT := $(VENV)/bin/hunt
+HUNT := $(VENV)/bin/python -m hunt.cli
 CELLS := cdu_sinks cdu_sources
 CONFIGS := cdba biasgen cdba_biased
 SOURCES := $(wildcard hunt/*.py hunt/compiler/*.py)
+TABLE_SOURCES := $(addprefix hunt/gmid/,build.py corners.py mismatch.py raw.py spice.py sweep.py) hunt/kit.py \
+  $(wildcard hunt/gmid/decks/*.cir signoff/*.limits.toml)
+TABLES := build/gmid/manifest.json
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sample_pair.spice
 SAMPLES := build/gds/samples/.written
 
-.PHONY: all venv views netlists lock test signoff samples-signoff clean cdu-op
+.PHONY: all venv tables plots accuracy bench views netlists lock test signoff samples-signoff clean cdu-op
 
 all: signoff
 
@@ -20,6 +23,24 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 venv: $(VENV)/.installed
+
+# gm/ID tables and mismatch fit of every corner in the limits files
+$(TABLES): $(TABLE_SOURCES) $(VENV)/.installed
+	$(HUNT) tables -o build/gmid
+
+tables: $(TABLES)
+
+# figures of doc/gmid.md, committed; matplotlib is only needed here
+plots: $(TABLES)
+	$(VENV)/bin/pip install --quiet -e '.[test,plot]'
+	$(VENV)/bin/python -m hunt.gmid.plots -o doc/gmid
+
+# lookups against direct ngspice operating points, outside CI
+accuracy: $(TABLES)
+	$(VENV)/bin/python benches/gmid_accuracy.py
+
+bench: $(TABLES)
+	$(VENV)/bin/python benchmarks/lookup_speed.py
 
 build/gds/%.gds: designs/cdu/%.toml $(VENV)/.installed $(SOURCES)
 	$(HUNT) layout $< -o $@
@@ -44,7 +65,7 @@ netlists: $(NETLISTS)
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-test: $(VENV)/.installed
+test: $(VENV)/.installed $(TABLES)
 	$(VENV)/bin/python -m pytest -q
 
 # the test-cell library has no rows of the specification

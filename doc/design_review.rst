@@ -93,9 +93,12 @@ Findings of the plan's review
        MF's VSB at ff is 0.632 V, just past a table that ended at 0.63 V.
      - minor
      - Replica at IB1/20 or less. The tables sweep VSB from -0.4 to 0.9 V.
-     - Row agnd_current, pending until the whole CDBA is built. The
-       wrong-corner table fault and the lookup test at VSB = 0.632 V at
-       ff_hot, part of the gm/ID tables, not built yet.
+     - Row agnd_current, pending until the whole CDBA is built. The lookup
+       at VSB = 0.632 V at ff_hot for both devices
+       (``test_lookup_just_past_the_followers_edge`` in
+       ``tests/test_gmid_body.py``), and the ``wrong_corner_table`` fault in
+       ``signoff/cdba.toml``, which signoff catches with the lookup test
+       against ngspice.
    * - L1
      - With MF's bulk at VSS, VREF = V(AGND) + VGS(MF) sat 49 to 163 mV above
        VDD at six of seven corners. With a real pfet source V(P) fell up to
@@ -136,8 +139,10 @@ Findings of the plan's review
      - major
      - Same as O5, plus a test that each operating point the sizer asks for
        lies inside the table.
-     - The lookup test at VSB = 0.632 V (gm/ID tables) and the in-table test
-       of the sizer, neither built yet.
+     - The lookup at VSB = 0.632 V at ff_hot
+       (``tests/test_gmid_body.py``). The lookup refuses every point outside
+       the table (``tests/test_gmid_table.py``), so a sizer operating point
+       outside it fails. The sizer's own in-table test is not built yet.
    * - L5
      - At fs and 85 C the VSG probe printed 0.000 at 0.1 uA per um. The
        measurement had failed, because the pfet already carried more than
@@ -148,8 +153,9 @@ Findings of the plan's review
        stops on one. Pfets that must be off in the start-up path are sized
        with their leakage at those corners. The fast-and-hot crossing runs at
        ff, fs and sf.
-     - A table-build test that a deck with a failing measurement stops the
-       build, part of the gm/ID tables, not built yet. The start-up bench at
+     - ``test_failed_measurement_stops_the_build_and_keeps_the_old_tables``
+       in ``tests/test_gmid_build.py``, with a deck that measures nothing
+       and one whose sweep names a missing source. The start-up bench at
        fs, 85 C and a 1 ms ramp in the crossing run, pending until the bias
        generator is built.
    * - B1

@@ -48,6 +48,26 @@ def make_samples(arguments):
         print(path)
 
 
+def tables(arguments):
+    from hunt.gmid import build
+    build.build(Path(arguments.output), arguments.limits or None, arguments.jobs)
+
+
+def lookup(arguments):
+    from hunt.gmid import table
+    found = table.load(arguments.corner, arguments.device, Path(arguments.tables))
+    if arguments.gm_id is None:
+        if arguments.vgs is None:
+            raise HuntError("give --vgs, or --gm-id to look up at the VGS of that gm/ID")
+        vgs = arguments.vgs
+    else:
+        vgs = found.vgs_at(arguments.gm_id, arguments.l, arguments.vds, arguments.vsb)
+    print(f"{found.device} at {found.corner}, L = {arguments.l:g} um, VGS = {vgs:.4f} V, VDS = {arguments.vds:g} V, "
+          f"VSB = {arguments.vsb:g} V, W = {found.width_um:g} um")
+    for name in arguments.quantity:
+        print(f"{name} = {found.lookup(name, arguments.l, vgs, arguments.vds, arguments.vsb):.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hunt", description="Sizing and layout of current-mode blocks on sky130A")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -63,6 +83,22 @@ def main(argv=None):
     command.add_argument("library", help="library description (TOML)")
     command.add_argument("-o", "--output", required=True, help="folder for the GDS files")
     command.set_defaults(action=make_samples)
+    command = commands.add_parser("tables", help="sweep the gm/ID tables and fit the mismatch, every corner of the limits files")
+    command.add_argument("-o", "--output", default="build/gmid")
+    command.add_argument("--limits", nargs="*", help="limits files whose corners are swept (default: signoff/*.limits.toml)")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
+    command.set_defaults(action=tables)
+    command = commands.add_parser("lookup", help="look up the gm/ID tables at one point")
+    command.add_argument("corner")
+    command.add_argument("device")
+    command.add_argument("quantity", nargs="+", help="id, gm, gds, gmb, vth, cgg, cgs, cgd, cdd, ft, or a ratio such as gm/id or id/w")
+    command.add_argument("--l", type=float, required=True, help="length in um")
+    command.add_argument("--vgs", type=float)
+    command.add_argument("--gm-id", type=float, help="gm/ID in 1/V, in place of --vgs")
+    command.add_argument("--vds", type=float, required=True)
+    command.add_argument("--vsb", type=float, default=0.0)
+    command.add_argument("--tables", default="build/gmid")
+    command.set_defaults(action=lookup)
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)

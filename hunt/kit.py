@@ -6,6 +6,7 @@ KIT = "sky130A"
 
 MIN_L_UM = 0.35        # shortest length in the gm/ID tables, and the lvt pfet's poly.1b
 MIN_W_UM = 0.42        # narrowest finger, difftap.2
+UNIT_FINGER_W_UM = 2.0 # finger width of the gm/ID tables
 
 
 class HuntError(Exception):

@@ -1,0 +1,14 @@
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.14
+temp = -40
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27

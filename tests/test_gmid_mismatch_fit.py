@@ -1,0 +1,110 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from hunt import cli, kit
+from hunt.gmid import mismatch
+from hunt.kit import HuntError
+
+NFET = kit.DEVICES["nfet_01v8_lvt"]
+PLAN = mismatch.Plan(lengths=(1.0, 4.0), pairs=2000)
+
+
+def vectors(sigma_vt, beta_share, gm_id=5.0, seed=4):
+    """Run vectors of pairs whose thresholds differ by a known spread, with beta following the threshold."""
+    generator = np.random.default_rng(seed)
+    values = {}
+    for index, length in enumerate(PLAN.lengths):
+        spread = sigma_vt / math.sqrt(PLAN.width_um * length)
+        for pair in range(PLAN.pairs):
+            for side in "ab":
+                shift = generator.normal(0.0, spread / math.sqrt(2))
+                current = 1e-5 * math.exp(-gm_id * shift) * (1 + beta_share * shift)
+                name = f"@m.x{side}{index}_{pair}.m{NFET.model}"
+                values[f"i({name}[id])"] = np.array([current])
+                values[f"v({name}[vth])"] = np.array([0.5 + shift])
+                values[f"{name}[gm]"] = np.array([gm_id * current])
+    return values
+
+
+def test_fit_recovers_a_known_threshold_spread():
+    fit = mismatch.fit(vectors(sigma_vt=8e-3, beta_share=0.0), NFET, PLAN)
+    assert fit["avt_mv_um"] == pytest.approx([8.0, 8.0], rel=0.05)
+    assert max(fit["abeta_pct_um"]) < 0.2
+    assert fit["gm_id"] == pytest.approx([5.0, 5.0], rel=0.01)
+
+
+def test_fit_sees_beta_that_follows_the_threshold():
+    fit = mismatch.fit(vectors(sigma_vt=8e-3, beta_share=2.0), NFET, PLAN)
+    assert fit["abeta_pct_um"] == pytest.approx([1.6, 1.6], rel=0.05)
+    assert fit["correlation"] == pytest.approx([1.0, 1.0], abs=0.01)
+
+
+def test_fit_refuses_a_missing_vector():
+    values = vectors(sigma_vt=8e-3, beta_share=0.0)
+    del values[f"v(@m.xb1_7.m{NFET.model}[vth])"]
+    with pytest.raises(HuntError, match=r"lacks @m.xb1_7"):
+        mismatch.fit(values, NFET, PLAN)
+
+
+def test_fit_refuses_a_pair_that_does_not_conduct():
+    values = vectors(sigma_vt=8e-3, beta_share=0.0)
+    values[f"i(@m.xa0_3.m{NFET.model}[id])"] = np.array([-1e-9])
+    with pytest.raises(HuntError, match="pair 3 at L = 1.0 um does not conduct"):
+        mismatch.fit(values, NFET, PLAN)
+
+
+def write_fit(folder, correlation):
+    entry = {"lengths": [1.0, 4.0], "avt_mv_um": [8.0, 6.0], "abeta_pct_um": [2.0, 2.0], "correlation": [correlation] * 2}
+    (folder / mismatch.FILE).write_text(json.dumps({"format": mismatch.FORMAT, "devices": {"pfet_01v8_lvt": entry}}))
+    return mismatch.load(folder)
+
+
+def test_sigma_of_a_pair_by_hand(tmp_path):
+    fit = write_fit(tmp_path, correlation=0.0)
+    assert fit.coefficients("pfet_01v8_lvt", 2.5) == pytest.approx((7.0, 2.0, 0.0))
+    # 8 mV um and 2 % um at gm/ID 4 /V: sqrt(8^2 + 5^2) mV um over sqrt(4 x 1) um
+    assert fit.sigma_vgs("pfet_01v8_lvt", 4.0, 1.0, 4.0) == pytest.approx(1e-3 * math.hypot(8.0, 5.0) / 2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("correlation, expected_mv_um", [(1.0, 3.0), (-1.0, 13.0)])
+def test_correlated_parts_add_with_their_sign(tmp_path, correlation, expected_mv_um):
+    fit = write_fit(tmp_path, correlation)
+    assert fit.sigma_vgs("pfet_01v8_lvt", 4.0, 1.0, 4.0) == pytest.approx(1e-3 * expected_mv_um / 2.0, rel=1e-9)
+
+
+def test_lengths_past_the_fit_are_refused(tmp_path):
+    fit = write_fit(tmp_path, correlation=0.0)
+    assert fit.coefficients("pfet_01v8_lvt", 4.0)[0] == pytest.approx(6.0)
+    for length in (0.99, 4.01):
+        with pytest.raises(HuntError, match="outside the mismatch fit"):
+            fit.coefficients("pfet_01v8_lvt", length)
+    with pytest.raises(HuntError, match="no mismatch fit for nfet_01v8_lvt"):
+        fit.coefficients("nfet_01v8_lvt", 2.0)
+    with pytest.raises(HuntError, match="must be positive"):
+        fit.sigma_vgs("pfet_01v8_lvt", -4.0, 1.0, 4.0)
+
+
+def test_missing_and_garbled_fits_are_refused(tmp_path):
+    with pytest.raises(HuntError, match="cannot read the mismatch fit"):
+        mismatch.load(tmp_path)
+    (tmp_path / mismatch.FILE).write_text("{ not json")
+    with pytest.raises(HuntError, match="garbled mismatch fit"):
+        mismatch.load(tmp_path)
+    (tmp_path / mismatch.FILE).write_text(json.dumps({"format": mismatch.FORMAT, "devices": {"pfet_01v8_lvt": {"lengths": [1.0]}}}))
+    with pytest.raises(HuntError, match="garbled mismatch fit for pfet_01v8_lvt"):
+        mismatch.load(tmp_path)
+
+
+# COMMAND LINE
+def test_lookup_command(capsys):
+    assert cli.main(["lookup", "tt", "nfet_01v8_lvt", "gm/id", "id/w", "--l", "1", "--gm-id", "12", "--vds", "0.6"]) == 0
+    printed = capsys.readouterr().out
+    assert "gm/id = 12" in printed and "id/w = " in printed
+
+
+def test_lookup_command_refuses_an_unknown_corner(capsys):
+    assert cli.main(["lookup", "nocorner", "nfet_01v8_lvt", "id", "--l", "1", "--vgs", "0.6", "--vds", "0.6"]) == 2
+    assert "unknown corner 'nocorner'" in capsys.readouterr().err

@@ -12,11 +12,12 @@ The compiler draws every device from HUNT's own sky130A primitives. A group desc
 | test-cell library (`designs/samples`) | fingers at their limit sizes beside their taps, taps, rings, via stacks and a common-centroid pair with a tail node; passes signoff's drc and lvs in CI |
 | `cdu_sinks` (MS_p, MCp, MS_n, MCn, common-centroid) | laid out at first-cut hand sizes (designs/cdu/design.md), passes signoff's drc, lvs and pex |
 | `cdu_sources` (MPB, MI_p, MI_n, MZ at 1 : 3 : 6 : 3) | laid out at first-cut hand sizes with a substrate ring, passes signoff's drc, lvs and pex |
-| gm/ID tables, sizer, benches, buffer, bias generator, whole CDBA | not built; each stands in `signoff/pending` |
+| gm/ID tables (`make tables`, doc/gmid.md) | swept per corner for both lvt devices with a VSB axis, with lookups, gm/ID as an input and Pelgrom coefficients; built from source in CI and tested against direct ngspice operating points |
+| sizer, benches, buffer, bias generator, whole CDBA | not built; each stands in `signoff/pending` |
 
 ## Tools
 
-The project needs the `signoff` command, which is installed on the project's machines and is the project's sign-off. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. It also needs Magic, netgen, ngspice and KLayout, the sky130A kit under `$PDK_ROOT`, and Python 3.11 or newer. The Python packages (numpy, scipy, gdstk, klayout, pytest) are installed from PyPI into `.venv` by the Makefile.
+The project needs the `signoff` command, which is installed on the project's machines and is the project's sign-off. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. It also needs Magic, netgen, ngspice and KLayout, the sky130A kit under `$PDK_ROOT`, and Python 3.11 or newer. The Python packages (numpy, scipy, gdstk, klayout, pytest) are installed from PyPI into `.venv` by the Makefile, and matplotlib too for `make plots`.
 
 ## Set-up
 
@@ -28,16 +29,18 @@ Pass the tests:
 
     make test
 
-`make views` builds every layout and netlist, the test-cell library included, and `make samples-signoff` runs the library through signoff's drc, lvs and rebuilt checks (it has no rows of the specification). `hunt layout` and `hunt area FILE.gds` print each array's drawn gate area, active units and dummies apart, against its cell area. `make lock` copies the locked specification from the shared folder, and `make netlists` renews the committed netlists in `netlists/` after a change to a group description. `make cdu-op` runs the differencing unit's first-cut operating-point deck, which takes the kit from `$PDK_ROOT`.
+`make tables` sweeps the gm/ID tables and fits the mismatch into `build/gmid/` (`make test` does it first), and `hunt lookup CORNER DEVICE QUANTITY --l L --vgs V --vds V` reads them. `make plots` renews the charts in `doc/gmid/`, `make accuracy` holds the tables against ngspice at many points, and `make bench` times a lookup against an ngspice operating point. `make views` builds every layout and netlist, the test-cell library included, and `make samples-signoff` runs the library through signoff's drc, lvs and rebuilt checks (it has no rows of the specification). `hunt layout` and `hunt area FILE.gds` print each array's drawn gate area, active units and dummies apart, against its cell area. `make lock` copies the locked specification from the shared folder, and `make netlists` renews the committed netlists in `netlists/` after a change to a group description. `make cdu-op` runs the differencing unit's first-cut operating-point deck, which takes the kit from `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | folder | contents |
 | --- | --- |
-| `hunt/` | the package: `compiler/` (rules, primitives, group descriptions, tiler, test cells, gate-area figure), `netlist.py`, `cli.py` |
+| `hunt/` | the package: `gmid/` (table sweep, lookup, mismatch fit, gm/ID check, charts, and their ngspice decks), `compiler/` (rules, primitives, group descriptions, tiler, test cells, gate-area figure), `netlist.py`, `cli.py` |
 | `designs/cdu/` | group descriptions of the differencing unit's arrays, their design note and operating-point deck |
 | `designs/samples/` | the test-cell library's description and schematics |
 | `netlists/` | generated subcircuits, held equal to the rebuilt ones by signoff |
 | `signoff/` | configurations, locked limits and the pending list |
-| `tests/` | tests; `cases/` holds their inputs |
-| `doc/` | the design review table |
+| `benches/` | own characterisation runs (the tables against ngspice) |
+| `benchmarks/` | speed measurements |
+| `tests/` | tests; `cases/` holds their inputs, `faults/` the deliberate-bug patches that signoff plants |
+| `doc/` | the gm/ID tables (`gmid.md`) and the design review table |

@@ -102,7 +102,7 @@ With MI_n's ro at tt (131 kohm) and gm(MS) = 158.6 uS, the plain FVF's loop gain
 
 ## Hand against ngspice at tt
 
-HUNT's gm/ID tables are not built yet, so the ngspice figures below come from a single op run, `make cdu-op`. Each device is biased by an ideal current source, and a gate servo (a VCVS of gain 1000) holds the nfet's VDS at 0.6 V and the pfets' VSD at 0.5 V. MPB is therefore run at VSD = 0.5 V here, not as a diode. VDS,sat in the ngspice column is BSIM's vdsat.
+These first-cut figures predate HUNT's gm/ID tables, so the ngspice figures below come from a single op run, `make cdu-op`. Each device is biased by an ideal current source, and a gate servo (a VCVS of gain 1000) holds the nfet's VDS at 0.6 V and the pfets' VSD at 0.5 V. MPB is therefore run at VSD = 0.5 V here, not as a diode. VDS,sat in the ngspice column is BSIM's vdsat.
 
 | device | bias | figure | hand | ngspice |
 | --- | --- | --- | --- | --- |
