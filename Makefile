@@ -33,7 +33,7 @@ tables: $(TABLES)
 # figures of doc/gmid.md, committed; matplotlib is only needed here
 plots: $(TABLES)
 	$(VENV)/bin/pip install --quiet -e '.[test,plot]'
-	$(VENV)/bin/python -m hunt.gmid.plots -o doc/gmid
+	$(HUNT) plots -o doc/gmid
 
 # lookups against direct ngspice operating points, outside CI
 accuracy: $(TABLES)

@@ -68,6 +68,12 @@ def lookup(arguments):
         print(f"{name} = {found.lookup(name, arguments.l, vgs, arguments.vds, arguments.vsb):.6g}")
 
 
+def plots(arguments):
+    from hunt.gmid import plots as charts
+    for path in charts.plot(arguments.output, arguments.tables):
+        print(f"{path}: {path.stat().st_size / 1000:.0f} kB")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hunt", description="Sizing and layout of current-mode blocks on sky130A")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -99,6 +105,10 @@ def main(argv=None):
     command.add_argument("--vsb", type=float, default=0.0)
     command.add_argument("--tables", default="build/gmid")
     command.set_defaults(action=lookup)
+    command = commands.add_parser("plots", help="gm/ID charts of every corner, one PNG a device (needs matplotlib)")
+    command.add_argument("-o", "--output", required=True, help="folder for the PNG files")
+    command.add_argument("--tables", default="build/gmid")
+    command.set_defaults(action=plots)
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)

@@ -1,3 +1,4 @@
+import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -54,3 +55,31 @@ def test_lookup_against_ngspice(direct, corner, device):
     assert looked_up["vth"] == pytest.approx(simulated["vth"], abs=0.002)
     assert looked_up["gds"] == pytest.approx(simulated["gds"], rel=0.03)
     assert looked_up["gmb"] == pytest.approx(simulated["gmb"], rel=0.03)
+
+
+# CAPACITANCES AGAINST AN AC RUN
+FREQUENCY = 1e6
+
+
+def capacitances(device, folder):
+    """cgg, cgs, cgd and cdd from the imaginary part of the currents into gate and drain, at the test point at tt."""
+    sign = 1 if device.startswith("n") else -1
+    template = (ROOT / "tests" / "cases" / "ac_capacitance.cir").read_text()
+    deck = template.format(library=spice.library_line("tt"), temp=27, vg=sign * VGS[device], vd=sign * POINT["vds"],
+                           vb=-sign * POINT["vsb"], model=MODEL[device], l=POINT["l"], frequency=f"{FREQUENCY:g}")
+    log = spice.run(deck, folder / device, "ac")
+    values = {name.lower(): float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)}
+    omega = 2 * math.pi * FREQUENCY
+
+    # A source's current runs from its positive node through it, so charge drawn by the driven gate or drain reads negative.
+    return {"cgg": -values["imag(i(vgg))"] / omega, "cgd": values["imag(i(vgd))"] / omega,
+            "cgs": values["imag(i(vgs))"] / omega, "cdd": -values["imag(i(vdd))"] / omega}
+
+
+@pytest.mark.parametrize("device", sorted(VGS))
+def test_capacitances_against_an_ac_run(device, tmp_path):
+    found = table.load("tt", device, TABLES)
+    simulated = capacitances(device, tmp_path)
+    for name, value in simulated.items():
+        assert value > 0
+        assert found.lookup(name, POINT["l"], VGS[device], POINT["vds"], POINT["vsb"]) == pytest.approx(value, rel=0.03), name

@@ -1,8 +1,6 @@
 """gm/ID charts of every corner, one PNG a device."""
 
-import argparse
 import json
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +13,7 @@ LENGTHS = (0.35, 2.0)          # um, one row each
 VDS = 0.6
 VSB = 0.0
 DPI = 100
-FOOTNOTE = "made by make plots (python -m hunt.gmid.plots -o {output}) from {root}"
+FOOTNOTE = "made by make plots (hunt plots -o {output}) from {root}"
 
 
 def corner_names(root):
@@ -111,20 +109,3 @@ def plot(output, root=table.ROOT):
     output.mkdir(parents=True, exist_ok=True)
     return [draw(device, corners, output, root) for device, corners in tables.items()]
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hunt.gmid.plots", description="gm/ID charts of every corner")
-    parser.add_argument("-o", "--output", required=True, help="folder for the PNG files")
-    parser.add_argument("--tables", default=str(table.ROOT))
-    arguments = parser.parse_args(argv)
-    try:
-        for path in plot(arguments.output, arguments.tables):
-            print(f"{path}: {path.stat().st_size / 1000:.0f} kB")
-    except HuntError as error:
-        print(f"hunt: {error}", file=sys.stderr)
-        return 2
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -182,7 +182,7 @@ def _read(path, modified, size, corner, device):
         with np.load(path, allow_pickle=False) as data:
             meta = json.loads(str(data["meta"]))
             axes = {name: np.array(data[f"axis_{name}"], dtype=float) for name in AXES}
-            values = {name: np.array(data[name], dtype=float) for name in QUANTITIES}
+            values = {name: np.array(data[name]) for name in QUANTITIES}
     except (OSError, ValueError, KeyError, zipfile.BadZipFile, json.JSONDecodeError, EOFError) as error:
         raise HuntError(f"{path}: garbled gm/ID table ({error})") from None
     if not isinstance(meta, dict) or meta.get("format") != FORMAT:
@@ -194,7 +194,7 @@ def _read(path, modified, size, corner, device):
         if axis.ndim != 1 or len(axis) < 2 or not np.all(np.diff(axis) > 0):
             raise HuntError(f"{path}: garbled gm/ID table (axis {name} is not rising)")
     for name, array in values.items():
-        if array.shape != shape or not np.isfinite(array).all():
+        if array.shape != shape or not np.issubdtype(array.dtype, np.floating) or not np.isfinite(array).all():
             raise HuntError(f"{path}: garbled gm/ID table ({name} does not fill the axes)")
     return Table(path, meta, axes, values)
 

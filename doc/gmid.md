@@ -40,7 +40,7 @@ The lookup is refused for a missing or garbled table, a table that holds another
 
 ### Accuracy
 
-`tests/test_gmid_lookup.py` holds one point per device and locked corner against a direct ngspice operating point (the drain source's current, gm and vth), at L = 1.15 um, VGS = 0.655 V (nfet) or VSG = 0.755 V (pfet), VDS = 0.515 V and VSB = 0.25 V, off the grid in every axis. Limits are 1% on id and gm, 2 mV on vth and 3% on gds and gmb. All 14 pass.
+`tests/test_gmid_lookup.py` holds one point per device and locked corner against a direct ngspice operating point (the drain source's current, gm and vth), at L = 1.15 um, VGS = 0.655 V (nfet) or VSG = 0.755 V (pfet), VDS = 0.515 V and VSB = 0.25 V, off the grid in every axis. Limits are 1% on id and gm, 2 mV on vth and 3% on gds and gmb. All 14 pass. At tt, the capacitances of the same point are held within 3% of an AC run at 1 MHz that drives gate, drain and source in turn (cgg from the gate's own current, cgs and cgd from the gate current with source or drain driven, cdd from the drain's own current). Both devices pass.
 
 `make accuracy` (`benches/gmid_accuracy.py`) runs wider, with the channel current of ngspice. Points below 1 nA are left out, because there the solver's gmin currents are of the same size.
 
@@ -53,7 +53,7 @@ Every miss of the random run is the same point, an nfet at L = 0.5 um and VDS = 
 
 ### Speed
 
-`make bench` (`benchmarks/lookup_speed.py`), one run on this machine: loading a table takes 0.28 s, a lookup of id and gm at one point 0.44 ms, and 2.4 us a point when 2000 points go in one call. One ngspice operating point of the two devices, with its process and model load, took 3.98 s, so one ngspice operating point costs as much as about 9,100 single-point lookups.
+`make bench` (`benchmarks/lookup_speed.py`), one run on this machine: loading a table takes 0.09 s, a lookup of id and gm at one point 0.41 ms, and 2.1 us a point when 2000 points go in one call. One ngspice operating point of the two devices, with its process and model load, took 3.60 s in the same run, so one ngspice operating point costs as much as about 8,800 single-point lookups.
 
 ## Build time and size
 
