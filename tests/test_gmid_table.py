@@ -186,3 +186,18 @@ def test_table_of_an_old_format_is_refused(tmp_path):
     write(tmp_path, "tt", meta={"format": 0})
     with pytest.raises(HuntError, match="format"):
         table.load("tt", "nfet_01v8_lvt", tmp_path)
+
+
+@pytest.mark.parametrize("ratios, branch", [((10.0, 20.0, 15.0, 5.0), (0.6, 0.9)), ((5.0, 15.0, 20.0, 10.0), (0.6, 0.9)),
+                                            ((20.0, 15.0, 10.0, 5.0), (0.3, 0.6))])
+def test_gm_id_is_solved_above_the_peak_wherever_the_peak_is(tmp_path, ratios, branch):
+    path = write(tmp_path, "tt")
+    loaded = table.load("tt", "nfet_01v8_lvt", tmp_path)
+    gm = loaded.values["id"] * np.array(ratios)[None, None, None, :]
+    found = table.Table(loaded.path, loaded.meta, loaded.axes, dict(loaded.values, gm=gm))
+    vgs = found.vgs_at(12.5, 1.0, 0.6, 0.0)
+    assert branch[0] < vgs < branch[1]
+    assert found.lookup("gm/id", 1.0, vgs, 0.6, 0.0) == pytest.approx(12.5, rel=1e-6)
+    with pytest.raises(HuntError, match="outside"):
+        found.vgs_at(max(ratios) + 0.1, 1.0, 0.6, 0.0)
+    assert path.exists()

@@ -196,6 +196,9 @@ def _read(path, modified, size, corner, device):
     for name, array in values.items():
         if array.shape != shape or not np.issubdtype(array.dtype, np.floating) or not np.isfinite(array).all():
             raise HuntError(f"{path}: garbled gm/ID table ({name} does not fill the axes)")
+    # Loaded tables are shared between callers, so nobody may write into them.
+    for array in (*axes.values(), *values.values()):
+        array.setflags(write=False)
     return Table(path, meta, axes, values)
 
 
