@@ -59,8 +59,8 @@ Every miss of the random run is the same point, an nfet at L = 0.5 um and VDS = 
 
 | machine | jobs | wall time | run |
 | --- | --- | --- | --- |
-| this machine, 8 cores | 8 | 94 to 101 s | `make tables` |
-| the same, pinned to 2 cores (`taskset -c 0,1`) | 2 | see the closing note of the tables issue | `.ci/run` |
+| this machine, 8 cores | 8 | 79 to 101 s | `make tables` and `.ci/run` on a clean clone |
+| the same, pinned to 2 cores (`taskset -c 0,1`) | 2 | 282 s | `.ci/run` on a clean clone |
 
 Each sweep takes 43 to 50 s of one core, the two Monte Carlo runs 21 s each. The 14 tables take 1,464 MB (104.6 MB each, float32) and the fit 6 kB.
 
