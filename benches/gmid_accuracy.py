@@ -1,7 +1,6 @@
 """Table lookups against direct ngspice operating points, at random points off the grid and along L."""
 
 import argparse
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -31,7 +30,7 @@ def dense_points():
 def simulate(corner, device, points, folder):
     """Channel current, gm and vth of one instance a point, in one operating point."""
     model = kit.DEVICES[device].model
-    sign = 1 if device.startswith("n") else -1
+    sign = kit.DEVICES[device].sign
     lines = [f"* {device} at {corner.name}, {len(points)} points", spice.library_line(corner.process), f".temp {corner.temp:g}"]
     prints = []
     for index, (length, vgs, vds, vsb) in enumerate(points):
@@ -40,8 +39,8 @@ def simulate(corner, device, points, folder):
         prints.append(f"print @m.x{index}.m{model}[id] @m.x{index}.m{model}[gm] @m.x{index}.m{model}[vth]")
     lines += [".control", "op", *prints, "quit", ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", Path(folder) / f"{corner.name}-{device}", "op")
-    values = dict(re.findall(r"^(\S+) = (\S+)$", log, re.M))
-    return np.array([[float(values[f"@m.x{index}.m{model}[{name}]"]) for name in ("id", "gm", "vth")]
+    values = spice.printed(log)
+    return np.array([[values[f"@m.x{index}.m{model}[{name}]".lower()] for name in ("id", "gm", "vth")]
                      for index in range(len(points))])
 
 

@@ -19,6 +19,11 @@ class DeviceType:
     model: str
     polarity: str      # "n" or "p"
 
+    @property
+    def sign(self):
+        """Source-referred magnitudes times this give the node voltages of a device with its source at 0."""
+        return 1 if self.polarity == "n" else -1
+
 
 DEVICES = {
     "nfet_01v8_lvt": DeviceType("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "n"),

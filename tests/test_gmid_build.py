@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from hunt import kit
-from hunt.gmid import build, corners, mismatch, sweep, table
+from hunt.gmid import build, corners, mismatch, spice, sweep, table
 from hunt.kit import HuntError
 
 CASES = Path(__file__).parent / "cases"
@@ -145,3 +145,27 @@ def test_locked_corners_are_the_seven_of_the_specification():
     root = Path(__file__).parents[1]
     found = corners.read_corners(sorted(root.glob("signoff/*.limits.toml")))
     assert [corner.name for corner in found] == ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold", "sf_cold", "fs_cold"]
+
+
+# NGSPICE'S LOG
+def test_printed_values_are_read_by_lower_case_name():
+    log = "Doing analysis at TEMP = 27.000000\n@m.xn.msky130_fd_pr__nfet_01v8_lvt[gm] = 1.25e-04\ni(vdn) = -8.5e-06\n"
+    assert spice.printed(log) == {"@m.xn.msky130_fd_pr__nfet_01v8_lvt[gm]": 1.25e-4, "i(vdn)": -8.5e-6}
+
+
+def test_printed_value_that_is_not_a_number_is_refused():
+    with pytest.raises(HuntError, match="ngspice printed gm = nan-ish"):
+        spice.printed("gm = nan-ish\n")
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector gm", "Fatal error: DC Transfer Function: source not in circuit",
+                                  "doAnalyses: TRAN:  Timestep too small", "dc simulation(s) aborted",
+                                  "measure vgs_at failed!", "Error on line 4 : undefined parameter"])
+def test_error_lines_are_found(line):
+    assert spice.errors(f"Circuit: sweep\n{line}\nngspice-45 done\n") == [line]
+
+
+@pytest.mark.parametrize("line", ["Reference value :  1.26000e+00", "No. of Data Rows : 5461",
+                                  "Note: Simulation executed from .control section", "Using SPARSE 1.3 as Direct Linear Solver"])
+def test_ordinary_lines_are_not_errors(line):
+    assert spice.errors(f"{line}\n") == []

@@ -1,10 +1,10 @@
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from hunt import kit
 from hunt.gmid import corners, spice, table
 
 ROOT = Path(__file__).parents[1]
@@ -14,7 +14,6 @@ CORNERS = corners.read_corners(sorted(ROOT.glob("signoff/*.limits.toml")))
 # Off the grid in every axis: L between 1.1 and 1.22 um, VGS off 10 mV, VDS off 30 mV, VSB off 0.1 V.
 POINT = {"l": 1.15, "vds": 0.515, "vsb": 0.25}
 VGS = {"nfet_01v8_lvt": 0.655, "pfet_01v8_lvt": 0.755}
-MODEL = {"nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt", "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
 
 
 def operating_point(corner, folder):
@@ -23,13 +22,13 @@ def operating_point(corner, folder):
                            vgs_n=VGS["nfet_01v8_lvt"], vds=POINT["vds"], vb_n=-POINT["vsb"],
                            vg_p=-VGS["pfet_01v8_lvt"], vd_p=-POINT["vds"], vb_p=POINT["vsb"])
     log = spice.run(deck, folder / corner.name, "op")
-    values = {name.lower(): float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)}
+    values = spice.printed(log)
 
     # A conducting nfet draws current out of its drain source, a pfet pushes current into it.
     assert values["i(vdn)"] < 0 < values["i(vdp)"]
     found = {}
     for device, current in (("nfet_01v8_lvt", -values["i(vdn)"]), ("pfet_01v8_lvt", values["i(vdp)"])):
-        prefix = f"@m.x{device[0]}.m{MODEL[device]}"
+        prefix = f"@m.x{device[0]}.m{kit.DEVICES[device].model}"
         found[device] = {"id": current, "gm": values[f"{prefix}[gm]"], "vth": values[f"{prefix}[vth]"],
                          "gds": values[f"{prefix}[gds]"], "gmb": values[f"{prefix}[gmbs]"]}
     return found
@@ -63,12 +62,12 @@ FREQUENCY = 1e6
 
 def capacitances(device, folder):
     """cgg, cgs, cgd and cdd from the imaginary part of the currents into gate and drain, at the test point at tt."""
-    sign = 1 if device.startswith("n") else -1
+    sign = kit.DEVICES[device].sign
     template = (ROOT / "tests" / "cases" / "ac_capacitance.cir").read_text()
     deck = template.format(library=spice.library_line("tt"), temp=27, vg=sign * VGS[device], vd=sign * POINT["vds"],
-                           vb=-sign * POINT["vsb"], model=MODEL[device], l=POINT["l"], frequency=f"{FREQUENCY:g}")
+                           vb=-sign * POINT["vsb"], model=kit.DEVICES[device].model, l=POINT["l"], frequency=f"{FREQUENCY:g}")
     log = spice.run(deck, folder / device, "ac")
-    values = {name.lower(): float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)}
+    values = spice.printed(log)
     omega = 2 * math.pi * FREQUENCY
 
     # A source's current runs from its positive node through it, so charge drawn by the driven gate or drain reads negative.

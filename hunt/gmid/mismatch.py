@@ -29,7 +29,7 @@ class Plan:
 
 
 def deck(device, corner, plan, template=DECK):
-    sign = 1 if device.polarity == "n" else -1
+    sign = device.sign
     devices, saves = [], []
     for index, length in enumerate(plan.lengths):
         for pair in range(plan.pairs):

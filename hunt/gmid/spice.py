@@ -28,6 +28,20 @@ def library_line(section):
     return f'.lib "{kit_root() / LIBRARY}" {section}'
 
 
+_PRINTED = re.compile(r"^(\S+) = (\S+)$", re.M)
+
+
+def printed(log):
+    """The values a deck printed as 'name = value', by lower-case name."""
+    values = {}
+    for name, text in _PRINTED.findall(log):
+        try:
+            values[name.lower()] = float(text)
+        except ValueError:
+            raise HuntError(f"ngspice printed {name} = {text}, which is not a number") from None
+    return values
+
+
 def errors(log):
     return [line.strip() for line in log.split("\n") if _ERROR.search(line)]
 

@@ -42,7 +42,7 @@ class Grid:
 
 def deck(device, corner, grid, template=DECK):
     """The sweep deck's text. Voltages are source-referred magnitudes, so a pfet's sweep runs negative."""
-    sign = 1 if device.polarity == "n" else -1
+    sign = device.sign
     axes = grid.axes()
     devices = [f"x{index} d g 0 b {device.model} w={FINGERS * grid.finger_um:g} l={length:g} nf={FINGERS}"
                for index, length in enumerate(axes["l"])]
@@ -66,7 +66,7 @@ def assemble(plots, device, grid):
     shape = tuple(len(axes[name]) for name in ("l", "vsb", "vds", "vgs"))
     if len(plots) != shape[1]:
         raise HuntError(f"the sweep wrote {len(plots)} plots, not one for each of the {shape[1]} VSB values")
-    sign = 1 if device.polarity == "n" else -1
+    sign = device.sign
     expected = np.tile(sign * axes["vgs"], shape[2])
     saved = {name: np.empty(shape) for name in SAVED}
     for index_vsb, plot in enumerate(plots):
