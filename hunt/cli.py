@@ -91,6 +91,11 @@ def tables(arguments):
     build.build(Path(arguments.output), arguments.limits or None, arguments.jobs)
 
 
+def refit(arguments):
+    from hunt.gmid import build
+    build.refit(Path(arguments.output), arguments.limits or None)
+
+
 def lookup(arguments):
     from hunt.gmid import table
     found = table.load(arguments.corner, arguments.device, Path(arguments.tables))
@@ -141,6 +146,10 @@ def main(argv=None):
     command.add_argument("--limits", nargs="*", help="limits files whose corners are swept (default: signoff/*.limits.toml)")
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     command.set_defaults(action=tables)
+    command = commands.add_parser("mismatch", help="fit the mismatch again into built tables, keeping their sweeps")
+    command.add_argument("-o", "--output", default="build/gmid")
+    command.add_argument("--limits", nargs="*", help="limits files that name the typical corner (default: signoff/*.limits.toml)")
+    command.set_defaults(action=refit)
     command = commands.add_parser("lookup", help="look up the gm/ID tables at one point")
     command.add_argument("corner")
     command.add_argument("device")

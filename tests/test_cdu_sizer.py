@@ -160,6 +160,20 @@ def test_input_resistance_of_one_fvf(cdu_result):
     assert entry["figures"]["rin_p"] == pytest.approx(hand, rel=0.2)
 
 
+def test_z_resistance_is_the_magnitude_of_the_z_impedance(cdu_result):
+    built = tt_circuit(cdu_result)
+    plain = cdu.figures(built, 0.0)
+
+    # 30 pF at Z turns the impedance at 10 kHz by about 45 degrees, so its real part is far from its magnitude.
+    added = 30e-12
+    built.capacitors.append(("c_test", "z", "agnd", added))
+    loaded = cdu.figures(built, 0.0)
+    admittance = 1 / plain["rz"] + 2j * math.pi * cdu.SPOT * (plain["cz"] + added)
+    assert loaded["rz"] == pytest.approx(abs(1 / admittance), rel=0.01)
+    assert (1 / admittance).real < 0.8 * loaded["rz"]
+    assert loaded["cz"] == pytest.approx(plain["cz"] + added, rel=0.01)
+
+
 def test_supply_current_is_the_sum_of_the_branches(cdu_result):
     entry = analysis(cdu_result)
     branches = sum(entry["devices"][name]["id"] for name in SOURCES)
@@ -169,13 +183,19 @@ def test_supply_current_is_the_sum_of_the_branches(cdu_result):
 def test_three_sigma_of_a_mirror_from_pelgrom(cdu_result):
     entry = analysis(cdu_result)
     sink = cdu_result.devices["MS_n"]
-    avt, _, _ = mismatch.load("build/gmid").coefficients("nfet_01v8_lvt", sink.l)
+    avt, abeta, correlation = mismatch.load("build/gmid").coefficients("nfet_01v8_lvt", sink.l)
     gm_id = entry["devices"]["MS_n"]["gm_id"]
-    hand = gm_id * avt * 1e-3 / math.sqrt(sink.width_um * sink.l)
+    area = math.sqrt(sink.width_um * sink.l)
 
-    # The threshold term alone; the sizer also carries the kit's small mobility term.
-    assert entry["figures"]["sigma_alpha_n"] == pytest.approx(hand, rel=0.1)
-    assert entry["figures"]["sigma_alpha_p"] == pytest.approx(math.sqrt(2) * hand, rel=0.1)
+    # In strong inversion gm follows the square law, so its threshold term is half the current's. The kit's
+    # mobility term follows the threshold (correlation -1 for the nfet), so it adds to both.
+    assert correlation == pytest.approx(-1.0, abs=0.01)
+    current = (gm_id * avt * 1e-3 + abeta * 1e-2) / area
+    gm = (gm_id / 2 * avt * 1e-3 + abeta * 1e-2) / area
+    figures = entry["figures"]
+    assert figures["sigma_current_MS_n"] == pytest.approx(current, rel=0.02)
+    assert figures["sigma_alpha_n"] == pytest.approx(gm, rel=0.1)
+    assert figures["sigma_alpha_p"] == pytest.approx(math.sqrt(2) * gm, rel=0.1)
 
 
 # SOLVER

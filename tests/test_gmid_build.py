@@ -48,6 +48,23 @@ def test_corner_past_the_tables_supply_is_refused(tmp_path):
     assert not (tmp_path / "gmid").exists()
 
 
+def test_refit_rewrites_the_fit_with_its_bias_point_and_keeps_the_sweeps(tmp_path):
+    output = tmp_path / "gmid"
+    small_build(output)
+    swept = (output / "tt" / "nfet_01v8_lvt.npz").read_bytes()
+    (output / mismatch.FILE).write_text("{ stale")
+    build.refit(output, [CASES / "gmid_tt.limits.toml"], plan=FEW, report=lambda line: None)
+    assert (output / "tt" / "nfet_01v8_lvt.npz").read_bytes() == swept
+    fits = json.loads((output / mismatch.FILE).read_text())["devices"]
+    assert (fits["nfet_01v8_lvt"]["vgs"], fits["nfet_01v8_lvt"]["vds"]) == (0.82, 0.6)
+    assert (fits["pfet_01v8_lvt"]["vgs"], fits["pfet_01v8_lvt"]["vds"]) == (-0.53, -0.6)
+
+
+def test_refit_needs_built_tables(tmp_path):
+    with pytest.raises(HuntError, match="no tables at"):
+        build.refit(tmp_path, [CASES / "gmid_tt.limits.toml"], plan=FEW, report=lambda line: None)
+
+
 def test_mismatch_needs_a_typical_corner(tmp_path):
     with pytest.raises(HuntError, match="no typical corner"):
         small_build(tmp_path / "gmid", limits="gmid_no_typical.limits.toml")

@@ -22,7 +22,7 @@ def vectors(sigma_vt, beta_share, gm_id=5.0, seed=4):
             for side in "ab":
                 shift = generator.normal(0.0, spread / math.sqrt(2))
                 current = 1e-5 * math.exp(-gm_id * shift) * (1 + beta_share * shift)
-                name = f"@m.x{side}{index}_{pair}.m{NFET.model}"
+                name = f"@m.x{side}{index}_{pair}_0.m{NFET.model}"
                 values[f"i({name}[id])"] = np.array([current])
                 values[f"v({name}[vth])"] = np.array([0.5 + shift])
                 values[f"{name}[gm]"] = np.array([gm_id * current])
@@ -44,16 +44,66 @@ def test_fit_sees_beta_that_follows_the_threshold():
 
 def test_fit_refuses_a_missing_vector():
     values = vectors(sigma_vt=8e-3, beta_share=0.0)
-    del values[f"v(@m.xb1_7.m{NFET.model}[vth])"]
-    with pytest.raises(HuntError, match=r"lacks @m.xb1_7"):
+    del values[f"v(@m.xb1_7_0.m{NFET.model}[vth])"]
+    with pytest.raises(HuntError, match=r"lacks @m.xb1_7_0"):
         mismatch.fit(values, NFET, PLAN)
 
 
 def test_fit_refuses_a_pair_that_does_not_conduct():
     values = vectors(sigma_vt=8e-3, beta_share=0.0)
-    values[f"i(@m.xa0_3.m{NFET.model}[id])"] = np.array([-1e-9])
+    values[f"i(@m.xa0_3_0.m{NFET.model}[id])"] = np.array([-1e-9])
     with pytest.raises(HuntError, match="pair 3 at L = 1.0 um does not conduct"):
         mismatch.fit(values, NFET, PLAN)
+
+
+def unit_vectors(sigma_vt, plan, current_slope=5.0, gm_slope=2.5, seed=5):
+    """Vectors of pairs of PLAN.units parallel units each, whose current and gm fall with the threshold."""
+    generator = np.random.default_rng(seed)
+    values = {}
+    for index, length in enumerate(plan.lengths):
+        spread = sigma_vt / math.sqrt(plan.width_um * length)
+        for pair in range(plan.pairs):
+            for side in "ab":
+                for unit in range(plan.units):
+                    shift = generator.normal(0.0, spread / math.sqrt(2))
+                    name = f"@m.x{side}{index}_{pair}_{unit}.m{NFET.model}"
+                    values[f"i({name}[id])"] = np.array([1e-5 * math.exp(-current_slope * shift)])
+                    values[f"{name}[gm]"] = np.array([5e-5 * math.exp(-gm_slope * shift)])
+                    values[f"v({name}[vth])"] = np.array([0.5 + shift])
+    return values
+
+
+@pytest.mark.parametrize("units", [1, 2])
+def test_spreads_recover_known_current_and_gm_slopes(units):
+    plan = mismatch.Plan(lengths=(1.0, 4.0), pairs=2000, units=units)
+    found = mismatch.spreads(unit_vectors(8e-3, plan), NFET, plan)
+    for entry in found:
+        # a pair's threshold difference spreads by 8 mV um over sqrt(W L) of one unit, and parallel units average
+        sigma_vt = 8e-3 / math.sqrt(plan.width_um * entry["l"] * units)
+        assert entry["current"] == pytest.approx(5.0 * sigma_vt, rel=0.05)
+        assert entry["gm"] == pytest.approx(2.5 * sigma_vt, rel=0.05)
+        assert entry["id"] == pytest.approx(units * 1e-5, rel=0.01)
+
+
+def test_spreads_refuse_a_missing_unit():
+    plan = mismatch.Plan(lengths=(1.0,), pairs=10, units=2)
+    values = unit_vectors(8e-3, plan)
+    del values[f"@m.xa0_4_1.m{NFET.model}[gm]"]
+    with pytest.raises(HuntError, match=r"lacks @m.xa0_4_1"):
+        mismatch.spreads(values, NFET, plan)
+
+
+def test_bias_point_is_read_from_the_run():
+    assert mismatch.bias_point({"v(g)": np.array([-0.53]), "v(d)": np.array([-0.6])}, NFET) == {"vgs": -0.53, "vds": -0.6}
+    with pytest.raises(HuntError, match=r"lacks v\(d\)"):
+        mismatch.bias_point({"v(g)": np.array([0.82])}, NFET)
+
+
+def test_plan_refuses_a_device_without_a_gate_voltage():
+    plan = mismatch.Plan(gate=(("pfet_01v8_lvt", 0.53),))
+    assert plan.vgs(kit.DEVICES["pfet_01v8_lvt"]) == 0.53
+    with pytest.raises(HuntError, match="no gate voltage for nfet_01v8_lvt"):
+        plan.vgs(NFET)
 
 
 def write_fit(folder, correlation):
@@ -108,3 +158,23 @@ def test_lookup_command(capsys):
 def test_lookup_command_refuses_an_unknown_corner(capsys):
     assert cli.main(["lookup", "nocorner", "nfet_01v8_lvt", "id", "--l", "1", "--vgs", "0.6", "--vds", "0.6"]) == 2
     assert "unknown corner 'nocorner'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("correlation, expected_pct", [(0.0, math.hypot(2.0, 2.0) / 2), (1.0, 0.0), (-1.0, 2.0)])
+def test_gm_and_current_ratios_by_hand(tmp_path, correlation, expected_pct):
+    fit = write_fit(tmp_path, correlation)
+
+    # 8 mV um times a slope of 2.5 /V is 2 % um, against 2 % um of beta, over sqrt(4 x 1) um
+    assert fit.gm_ratio("pfet_01v8_lvt", 4.0, 1.0, 2.5) == pytest.approx(1e-2 * expected_pct, abs=1e-12)
+    assert fit.current_ratio("pfet_01v8_lvt", 4.0, 1.0, 2.5) == pytest.approx(1e-2 * expected_pct, abs=1e-12)
+    assert fit.sigma_vgs("pfet_01v8_lvt", 4.0, 1.0, 2.5) == pytest.approx(1e-2 * expected_pct / 2.5, abs=1e-12)
+
+
+def test_ratios_refuse_bad_inputs(tmp_path):
+    fit = write_fit(tmp_path, correlation=0.0)
+    with pytest.raises(HuntError, match="gm/ID must be positive"):
+        fit.current_ratio("pfet_01v8_lvt", 4.0, 1.0, 0.0)
+    with pytest.raises(HuntError, match="slope finite"):
+        fit.gm_ratio("pfet_01v8_lvt", 4.0, 1.0, float("nan"))
+    with pytest.raises(HuntError, match="outside the mismatch fit"):
+        fit.gm_ratio("pfet_01v8_lvt", 4.0, 4.01, 2.5)

@@ -201,3 +201,19 @@ def test_gm_id_is_solved_above_the_peak_wherever_the_peak_is(tmp_path, ratios, b
     with pytest.raises(HuntError, match="outside"):
         found.vgs_at(max(ratios) + 0.1, 1.0, 0.6, 0.0)
     assert path.exists()
+
+
+# SLOPES
+def test_log_slope_of_an_exponential_is_its_exponent(tables):
+    found = table.load("tt", "nfet_01v8_lvt", tables)
+    for vgs in (0.0, 0.45, 0.9):         # both edges take one side
+        assert found.log_slope("id", 1.0, vgs, 0.6) == pytest.approx(5.0, rel=1e-5)
+        assert found.log_slope("gm", 1.0, vgs, 0.6) == pytest.approx(5.0, rel=1e-5)
+
+
+def test_log_slope_of_a_vanishing_quantity_is_refused(tables):
+    found = table.load("tt", "nfet_01v8_lvt", tables)
+    with pytest.raises(HuntError, match="is not positive near VGS = 0.45 V"):
+        found.log_slope("id", 1.0, 0.45, 0.0)
+    with pytest.raises(HuntError, match="outside"):
+        found.log_slope("id", 1.0, 0.95, 0.6)

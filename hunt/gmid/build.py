@@ -29,9 +29,7 @@ def build(output=ROOT, limits=None, jobs=None, template=sweep.DECK, grid=None, p
     for corner in corners:
         if corner.vdd > grid.vgs[1] + 1e-9 or corner.vdd > grid.vds[1] + 1e-9:
             raise HuntError(f"corner {corner.name} runs at {corner.vdd} V, past the tables' {grid.vgs[1]} V")
-    typical = [corner for corner in corners if corner.process == "tt"]
-    if not typical:
-        raise HuntError("no typical corner in the limits files, so the mismatch fit has no conditions")
+    typical = _typical(corners)
     spice.kit_root()
 
     staging = output.with_name(output.name + ".partial")
@@ -43,7 +41,7 @@ def build(output=ROOT, limits=None, jobs=None, template=sweep.DECK, grid=None, p
     with ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
         work = {}
         for device in devices:
-            work[pool.submit(mismatch.monte_carlo, device, typical[0], plan, staging)] = ("mismatch", device.name)
+            work[pool.submit(mismatch.monte_carlo, device, typical, plan, staging)] = ("mismatch", device.name)
         for corner in corners:
             for device in devices:
                 work[pool.submit(sweep.sweep, device, corner, grid, staging, template)] = (corner.name, device.name)
@@ -80,3 +78,26 @@ def build(output=ROOT, limits=None, jobs=None, template=sweep.DECK, grid=None, p
     size = sum(path.stat().st_size for path in output.rglob("*.npz"))
     report(f"tables: {len(corners)} corners x {len(devices)} devices in {wall:.0f} s on {jobs or cores()} jobs, {size / 1e6:.0f} MB")
     return manifest
+
+
+def _typical(corners):
+    typical = [corner for corner in corners if corner.process == "tt"]
+    if not typical:
+        raise HuntError("no typical corner in the limits files, so the mismatch fit has no conditions")
+    return typical[0]
+
+
+def refit(output=ROOT, limits=None, plan=None, report=print):
+    """Fit the mismatch again into the tables at OUTPUT, whose sweeps are kept."""
+    output = Path(output)
+    if not (output / MANIFEST).is_file():
+        raise HuntError(f"no tables at {output}; build them with 'make tables'")
+    typical = _typical(read_corners(limits))
+    plan = plan or mismatch.Plan()
+    spice.kit_root()
+    devices = list(kit.DEVICES.values())
+    with ThreadPoolExecutor(max_workers=min(len(devices), cores())) as pool:
+        runs = list(pool.map(lambda device: mismatch.monte_carlo(device, typical, plan, output), devices))
+    for device, (_, taken) in zip(devices, runs):
+        report(f"mismatch {device.name}: {taken:.1f} s")
+    mismatch.save(output / mismatch.FILE, {device.name: fit for device, (fit, _) in zip(devices, runs)})

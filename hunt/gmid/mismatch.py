@@ -24,49 +24,73 @@ class Plan:
     seed: int = 1
     width_um: float = 2 * kit.UNIT_FINGER_W_UM
     fingers: int = 2
-    vgs: float = 0.9                  # strong inversion at every length, so that beta shows
+    units: int = 1                    # instances in parallel on each side of a pair
+    gate: tuple = (("nfet_01v8_lvt", 0.82), ("pfet_01v8_lvt", 0.53))    # |VGS| of each device type, see doc/gmid.md
     vds: float = 0.6
+
+    def vgs(self, device):
+        found = dict(self.gate)
+        if device.name not in found:
+            raise HuntError(f"the mismatch plan has no gate voltage for {device.name}")
+        return found[device.name]
+
+
+def _name(side, index, pair, unit):
+    return f"x{side}{index}_{pair}_{unit}"
 
 
 def deck(device, corner, plan, template=DECK):
     sign = device.sign
-    devices, saves = [], []
+    devices, saves = [], ["save v(g) v(d)"]
     for index, length in enumerate(plan.lengths):
         for pair in range(plan.pairs):
             for side in "ab":
-                name = f"x{side}{index}_{pair}"
-                devices.append(f"{name} d g 0 0 {device.model} w={plan.width_um:g} l={length:g} nf={plan.fingers}")
-                saves.append("save " + " ".join(f"@m.{name}.m{device.model}[{quantity}]" for quantity in ("id", "vth", "gm")))
+                for unit in range(plan.units):
+                    name = _name(side, index, pair, unit)
+                    devices.append(f"{name} d g 0 0 {device.model} w={plan.width_um:g} l={length:g} nf={plan.fingers}")
+                    saves.append("save " + " ".join(f"@m.{name}.m{device.model}[{quantity}]" for quantity in ("id", "vth", "gm")))
     return Path(template).read_text().format(
         model=device.model, library=spice.library_line(f"{corner.process}_mm"), seed=plan.seed, temp=f"{corner.temp:g}",
-        vgs=f"{sign * plan.vgs:g}", vds=f"{sign * plan.vds:g}", devices="\n".join(devices), saves="\n".join(saves))
+        vgs=f"{sign * plan.vgs(device):g}", vds=f"{sign * plan.vds:g}", devices="\n".join(devices), saves="\n".join(saves))
+
+
+def _reader(values, device):
+    def vector(name, quantity):
+        key = f"@m.{name}.m{device.model}[{quantity}]"
+        for found in (key, f"i({key})", f"v({key})"):
+            if found in values:
+                return float(values[found][0])
+        raise HuntError(f"the Monte Carlo run lacks {key}")
+    return vector
+
+
+def _pairs(values, device, plan, index, length):
+    """Each pair's summed currents and gm and mean thresholds, side a and side b, at one length."""
+    vector = _reader(values, device)
+    for pair in range(plan.pairs):
+        sides = []
+        for side in "ab":
+            names = [_name(side, index, pair, unit) for unit in range(plan.units)]
+            sides.append((sum(vector(name, "id") for name in names), sum(abs(vector(name, "gm")) for name in names),
+                          sum(vector(name, "vth") for name in names) / plan.units))
+        if min(current for current, _, _ in sides) <= 0:
+            raise HuntError(f"pair {pair} at L = {length} um does not conduct in the Monte Carlo run")
+        yield sides
 
 
 def fit(values, device, plan):
     """A_VT (mV um) and A_beta (% um) per length, for the difference of a pair, from the run's vectors."""
-    def vector(side, index, pair, quantity):
-        key = f"@m.x{side}{index}_{pair}.m{device.model}[{quantity}]"
-        for name in (key, f"i({key})", f"v({key})"):
-            if name in values:
-                return float(values[name][0])
-        raise HuntError(f"the Monte Carlo run lacks {key}")
-
     avt, abeta, correlation, gm_id = [], [], [], []
     for index, length in enumerate(plan.lengths):
-        area = math.sqrt(plan.width_um * length)
+        area = math.sqrt(plan.units * plan.width_um * length)
         delta_vt, delta_beta, ratios = [], [], []
-        for pair in range(plan.pairs):
-            current = [vector(side, index, pair, "id") for side in "ab"]
-            vth = [vector(side, index, pair, "vth") for side in "ab"]
-            gm = [vector(side, index, pair, "gm") for side in "ab"]
-            if min(current) <= 0:
-                raise HuntError(f"pair {pair} at L = {length} um does not conduct in the Monte Carlo run")
-            mean = 0.5 * (current[0] + current[1])
-            ratio = 0.5 * (gm[0] + gm[1]) / mean
-            delta_vt.append(vth[0] - vth[1])
+        for (current_a, gm_a, vth_a), (current_b, gm_b, vth_b) in _pairs(values, device, plan, index, length):
+            mean = 0.5 * (current_a + current_b)
+            ratio = 0.5 * (gm_a + gm_b) / mean
+            delta_vt.append(vth_a - vth_b)
 
             # At equal VGS the current error is d(beta)/beta - gm/ID d(VT), so beta's part is what remains.
-            delta_beta.append((current[0] - current[1]) / mean + ratio * (vth[0] - vth[1]))
+            delta_beta.append((current_a - current_b) / mean + ratio * (vth_a - vth_b))
             ratios.append(ratio)
         avt.append(1e3 * float(np.std(delta_vt, ddof=1)) * area)
         abeta.append(1e2 * float(np.std(delta_beta, ddof=1)) * area)
@@ -75,17 +99,51 @@ def fit(values, device, plan):
     return {"lengths": list(plan.lengths), "avt_mv_um": avt, "abeta_pct_um": abeta, "correlation": correlation, "gm_id": gm_id}
 
 
+def spreads(values, device, plan):
+    """Sigma of the relative current and gm differences of the pairs at each length, with the mean current."""
+    found = []
+    for index, length in enumerate(plan.lengths):
+        currents, gms, means = [], [], []
+        for (current_a, gm_a, _), (current_b, gm_b, _) in _pairs(values, device, plan, index, length):
+            currents.append((current_a - current_b) / (0.5 * (current_a + current_b)))
+            gms.append((gm_a - gm_b) / (0.5 * (gm_a + gm_b)))
+            means.append(0.5 * (current_a + current_b))
+        found.append({"l": length, "current": float(np.std(currents, ddof=1)), "gm": float(np.std(gms, ddof=1)),
+                      "id": float(np.mean(means))})
+    return found
+
+
+def bias_point(values, device):
+    """The gate and drain voltages the run applied, source-referred and signed as on the nodes."""
+    point = {}
+    for node in ("g", "d"):
+        name = next((key for key in (f"v({node})", node) if key in values), None)
+        if name is None:
+            raise HuntError(f"the Monte Carlo run lacks v({node}), so its bias point is unknown")
+        point[f"v{node}s"] = round(float(values[name][0]), 6)
+    return point
+
+
+def _run(device, corner, plan, folder, template):
+    spice.run(deck(device, corner, plan, template), folder, "mismatch")
+    values = raw.read(Path(folder) / "mismatch.raw")[0]
+    (Path(folder) / "mismatch.raw").unlink()
+    return values
+
+
 def monte_carlo(device, corner, plan, folder, template=DECK):
     """Run the pairs of one device and return its fit, with the run's conditions. Returns (fit, seconds)."""
     start = time.monotonic()
-    run_folder = Path(folder) / "run" / f"mismatch-{device.name}"
-    spice.run(deck(device, corner, plan, template), run_folder, "mismatch")
-    plots = raw.read(run_folder / "mismatch.raw")
-    result = fit(plots[0], device, plan)
+    values = _run(device, corner, plan, Path(folder) / "run" / f"mismatch-{device.name}", template)
+    result = fit(values, device, plan)
     result.update(corner=corner.name, section=f"{corner.process}_mm", temp=corner.temp, seed=plan.seed,
-                  pairs=plan.pairs, width_um=plan.width_um, fingers=plan.fingers, vgs=plan.vgs, vds=plan.vds)
-    (run_folder / "mismatch.raw").unlink()
+                  pairs=plan.pairs, width_um=plan.width_um, fingers=plan.fingers, **bias_point(values, device))
     return result, time.monotonic() - start
+
+
+def pair_spreads(device, corner, plan, folder, template=DECK):
+    """The current and gm spreads of the plan's pairs, by a Monte Carlo run of their own."""
+    return spreads(_run(device, corner, plan, folder, template), device, plan)
 
 
 def save(path, fits):
@@ -114,17 +172,34 @@ class Mismatch:
             raise HuntError(f"L = {l:g} um is outside the mismatch fit ({lengths[0]:g} to {lengths[-1]:g} um)")
         return tuple(float(np.interp(l, lengths, entry[key])) for key in ("avt_mv_um", "abeta_pct_um", "correlation"))
 
-    def sigma_vgs(self, device, w_um, l, gm_id):
-        """Sigma of the VGS difference (V) of a pair of W x L devices carrying equal currents at GM_ID."""
-        if not (w_um > 0 and gm_id > 0):
-            raise HuntError(f"W and gm/ID must be positive, not {w_um:g} um and {gm_id:g} /V")
-        avt, abeta, correlation = self.coefficients(device, l)
-        vt, beta = 1e-3 * avt, 1e-2 * abeta / gm_id
+    def spread(self, device, w_um, l, slope):
+        """Sigma of the relative difference of a figure of a pair of W x L devices at equal VGS.
 
-        # The kit draws one threshold shift a device, and the pfet's mobility follows it, so the two parts
-        # are correlated and cancel in part: dVGS = dVT - (dbeta/beta) / (gm/ID).
+        SLOPE is the figure's logarithmic slope against VGS (1/V): gm/ID for the drain current, d(ln gm)/dVGS
+        for gm. The figure moves by d(beta)/beta - SLOPE dVT."""
+        if not w_um > 0 or not math.isfinite(slope):
+            raise HuntError(f"W must be positive and the slope finite, not {w_um:g} um and {slope:g} /V")
+        avt, abeta, correlation = self.coefficients(device, l)
+        vt, beta = 1e-3 * avt * slope, 1e-2 * abeta
+
+        # The kit draws one threshold shift a device, and the mobility follows it, so the two parts
+        # are correlated and cancel in part.
         variance = vt * vt + beta * beta - 2 * correlation * vt * beta
         return math.sqrt(max(variance, 0.0)) / math.sqrt(w_um * l)
+
+    def current_ratio(self, device, w_um, l, gm_id):
+        """Sigma of the DC current ratio of a mirror pair at GM_ID."""
+        if not gm_id > 0:
+            raise HuntError(f"gm/ID must be positive, not {gm_id:g} /V")
+        return self.spread(device, w_um, l, gm_id)
+
+    def gm_ratio(self, device, w_um, l, slope):
+        """Sigma of the gm ratio of a mirror pair, whose gm rises by SLOPE = d(ln gm)/dVGS."""
+        return self.spread(device, w_um, l, slope)
+
+    def sigma_vgs(self, device, w_um, l, gm_id):
+        """Sigma of the VGS difference (V) of a pair of W x L devices carrying equal currents at GM_ID."""
+        return self.current_ratio(device, w_um, l, gm_id) / gm_id
 
 
 def load(root):

@@ -56,6 +56,18 @@ class Table:
         point = self._point(l, vgs, vds, vsb)
         return self._expression(name, point)
 
+    def log_slope(self, name, l, vgs, vds, vsb=0.0):
+        """d(ln NAME)/dVGS at a point, such as gm/ID for id, over one VGS step either side (one side at an edge)."""
+        self._point(l, vgs, vds, vsb)
+        grid = self.axes["vgs"]
+        step = grid[1] - grid[0]
+        low, high = max(vgs - step, grid[0]), min(vgs + step, grid[-1])
+        below, above = (self.lookup(name, l, value, vds, vsb) for value in (low, high))
+        if not (below > 0 and above > 0):
+            raise HuntError(f"{name} of {self.device} at {self.corner} is not positive near VGS = {vgs:g} V, "
+                            f"so it has no logarithmic slope")
+        return float((math.log(above) - math.log(below)) / (high - low))
+
     def _expression(self, name, point):
         text = name.replace(" ", "").lower()
         if text == "ft":

@@ -293,16 +293,17 @@ def _sink_units(tables, role, l, current, corners):
     return max(1, round(current / unit))
 
 
-def _gm_id_at(found, l, width_um, current, vds):
-    """gm/ID of a device of WIDTH at CURRENT, VSB = 0."""
+def _vgs_at(found, l, width_um, current, vds):
+    """VGS of a device of WIDTH at CURRENT, VSB = 0."""
     grid = found.axes["vgs"]
     density = found.lookup("id/w", l, grid, vds, 0.0)
-    vgs = float(np.interp(math.log(current / width_um), np.log(np.maximum(density, 1e-30)), grid))
-    return found.lookup("gm/id", l, vgs, vds, 0.0)
+    return float(np.interp(math.log(current / width_um), np.log(np.maximum(density, 1e-30)), grid))
 
 
 def _sink_area(tables, coefficients, role, current, corners, rooms):
-    """(L, units) of the smallest matched pair that fits ROOMS at every corner, or None."""
+    """(L, units) of the smallest matched pair that fits ROOMS at every corner, or None.
+
+    alpha is a small-signal ratio, so each mirror's spread is that of its gm ratio."""
     candidates = []
     for l in tables[corners[0].name][role.device.name].axes["l"]:
         if l < role.l - 1e-9:
@@ -312,8 +313,9 @@ def _sink_area(tables, coefficients, role, current, corners, rooms):
         fits = True
         for corner in corners:
             found = tables[corner.name][role.device.name]
-            gm_id = _gm_id_at(found, float(l), width, current, corner.vdd / 2)
-            spread = coefficients.sigma_vgs(role.device.name, width, float(l), gm_id) * gm_id
+            vds = corner.vdd / 2
+            slope = found.log_slope("gm", float(l), _vgs_at(found, float(l), width, current, vds), vds)
+            spread = coefficients.gm_ratio(role.device.name, width, float(l), slope)
             if SIGMAS * math.sqrt(2) * spread > rooms[corner.name, "p"] or SIGMAS * spread > rooms[corner.name, "n"]:
                 fits = False
                 break
@@ -323,6 +325,18 @@ def _sink_area(tables, coefficients, role, current, corners, rooms):
         return None
     _, l, units = min(candidates)
     return l, units
+
+
+def mirror_spreads(built, devices, tables, corner, coefficients, role):
+    """Per matched pair, by its sink's name: (sigma of the gm ratio, sigma of the DC current ratio)."""
+    found = tables[corner.name][role.device.name]
+    spreads = {}
+    for sink, _ in role.matched:
+        point, device = built.points[sink], devices[sink]
+        slope = found.log_slope("gm", device.l, point.vgs, point.vds, point.vsb)
+        spreads[sink] = (coefficients.gm_ratio(role.device.name, device.width_um, device.l, slope),
+                         coefficients.current_ratio(role.device.name, device.width_um, device.l, point.gm_id))
+    return spreads
 
 
 def _analyse(result, tables, corners, coefficients, sink_role):
@@ -390,17 +404,14 @@ def _analyse(result, tables, corners, coefficients, sink_role):
         check("rz", predicted["rz"], budget["rz"], predicted["rz"] - budget["rz"])
         check("cz", predicted["cz"], budget["cz"], budget["cz"] - predicted["cz"])
 
-        # alpha with 3 sigma of the two mirrors
-        spreads = {}
-        for sink, copy in sink_role.matched:
-            point = built.points[sink]
-            device = result.devices[sink]
-            sigma = coefficients.sigma_vgs(sink_role.device.name, device.width_um, device.l, point.gm_id) * point.gm_id
-            spreads[sink] = sigma
-        sigma_p = math.sqrt(sum(value ** 2 for value in spreads.values()))
-        sigma_n = spreads["MS_n"]
+        # alpha with 3 sigma of the two mirrors' gm ratios; the current ratios set the offset at z
+        spreads = mirror_spreads(built, result.devices, tables, corner, coefficients, sink_role)
+        sigma_p = math.sqrt(sum(gm ** 2 for gm, _ in spreads.values()))
+        sigma_n = spreads["MS_n"][0]
         predicted["sigma_alpha_p"] = sigma_p
         predicted["sigma_alpha_n"] = sigma_n
+        predicted["sigma_current_MS_p"] = spreads["MS_p"][1]
+        predicted["sigma_current_MS_n"] = spreads["MS_n"][1]
         for side, sigma in (("p", sigma_p), ("n", sigma_n)):
             alpha = predicted[f"alpha_{side}"]
             low, high = alpha - SIGMAS * sigma, alpha + SIGMAS * sigma
@@ -467,6 +478,54 @@ def measure(result, jobs, folder, generator):
         for point, tag, figures in pool.map(run, jobs):
             found.setdefault((point, tag), {}).update(figures)
     return found
+
+
+MISMATCH_DECK = Path("benches/cdu_mismatch.cir")
+BATCH = 5            # copies a run; the kit's subcircuit expansion grows faster than the copies
+
+
+def mismatch_deck(netlist_path, corner, ibias, seed, copies, template=MISMATCH_DECK):
+    """A deck of COPIES of the unit on the corner's mismatch models, printing alpha_p_K and alpha_n_K of each."""
+    units, alpha_p, alpha_n, swap = [], [], [], []
+    for copy in range(copies):
+        units += [f"iib{copy} ibias{copy} vss {ibias:g}", f"x{copy} vdd vss agnd ibias{copy} p{copy} n{copy} z{copy} cdu",
+                  f"vz{copy} z{copy} 0 0", f"ip{copy} 0 p{copy} dc 0 ac 1", f"in{copy} 0 n{copy} dc 0 ac 0"]
+        alpha_p.append(f"let alpha_p_{copy} = real(i(vz{copy}))")
+        alpha_n.append(f"let alpha_n_{copy} = real(-i(vz{copy}))")
+        swap += [f"alter @ip{copy}[acmag]=0", f"alter @in{copy}[acmag]=1"]
+    names = " ".join(f"alpha_p_{copy}" for copy in range(copies))
+    alpha_p.append(f"print {names}")
+    alpha_n.append(f"print {names.replace('alpha_p', 'alpha_n')}")
+    body = Path(template).read_text().format(
+        library=spice.library_line(f"{corner.process}_mm"), temp=f"{corner.temp:g}", seed=seed, half=f"{corner.vdd / 2:g}",
+        copies="\n".join([f'.include "{Path(netlist_path).resolve()}"', *units]), alpha_p="\n".join(alpha_p),
+        swap="\n".join(swap), alpha_n="\n".join(alpha_n))
+    return body
+
+
+def alpha_samples(netlist_path, corner, samples, folder, seed=1, ibias=10e-6, template=MISMATCH_DECK):
+    """alpha_p and alpha_n of SAMPLES mismatch draws of the unit, in runs of BATCH copies with seeds SEED, SEED + 1, ..."""
+    if corner.res != "nominal" or corner.cap != "nominal":
+        raise HuntError(f"the mismatch runs use the kit's nominal passives, so corner {corner.name} is not one of them")
+    folder = Path(folder)
+    batches = [(start, min(BATCH, samples - start)) for start in range(0, samples, BATCH)]
+
+    def run(batch):
+        index, (start, copies) = batch
+        where = folder / f"{corner.name}-{index}"
+        log = spice.run(mismatch_deck(netlist_path, corner, ibias, seed + index, copies, template), where, "cdu_mismatch")
+        values = spice.printed(log)
+        found = []
+        for copy in range(copies):
+            missing = [name for name in (f"alpha_p_{copy}", f"alpha_n_{copy}") if name not in values]
+            if missing:
+                raise HuntError(f"{where / 'cdu_mismatch.log'} printed no {', '.join(missing)}")
+            found.append((values[f"alpha_p_{copy}"], values[f"alpha_n_{copy}"]))
+        return found
+
+    with ThreadPoolExecutor(max_workers=build.cores()) as pool:
+        pairs = [pair for found in pool.map(run, enumerate(batches)) for pair in found]
+    return {"alpha_p": np.array([p for p, _ in pairs]), "alpha_n": np.array([n for _, n in pairs])}
 
 
 def analysis_at(result, point):
