@@ -26,9 +26,10 @@ gm/ID tables, and the differencing unit as a sized schematic:
   ``hunt size cdu`` and held against its own ngspice benches in
   ``tests/test_cdu_predictions.py``
 
-The unit misses some of its targets at some corners (bandwidth and input
-range at ss_hot, the loop's phase margin with 5 pF at the inputs, among
-others); each stands in ``signoff/pending`` as a ``hunt:size:cdu`` row. No
+The unit misses some of its targets at some corners (the copies' saturation
+at ±25 uA at ss_hot, VREF and the replica source's saturation at fs_cold, and
+the loop's phase margin with 5 pF at the inputs); each stands in
+``signoff/pending`` as a ``hunt:size:cdu`` row. No
 row of the locked limits has a bench yet, so the last column names the part
 and the row or test that will hold each finding once it exists. Row names are those of the
 locked limits for ``cdba``, ``biasgen`` and ``cdba_biased``.
@@ -205,12 +206,13 @@ Findings of the plan's review
        is budgeted from the same sizes.
      - The sizer picks the sinks' gate area from the Pelgrom fit so that
        alpha's 3-sigma band fits at tt, and reports it at every corner
-       (``test_three_sigma_of_a_mirror_from_pelgrom``). The bandwidth it
-       predicts from the same sizes is held against the ``cdu_current``
-       bench (``test_bandwidth_within_20_percent``). bw_p and bw_n miss at
-       ss_hot and the 3-sigma band at fs_cold; both stand in the pending
-       list. Rows alpha_p_mc, alpha_n_mc, bw_p and bw_n are pending until
-       the whole CDBA has its benches.
+       (``test_three_sigma_of_a_mirror_from_pelgrom``). alpha's spread is
+       that of the mirrors' gm ratio (R3 below), held against a Monte Carlo
+       of the whole unit in ``tests/test_mismatch_spread.py``. The bandwidth
+       it predicts from the same sizes is held against the ``cdu_current``
+       bench (``test_bandwidth_within_20_percent``), and both meet their
+       targets at every corner. Rows alpha_p_mc, alpha_n_mc, bw_p and bw_n
+       are pending until the whole CDBA has its benches.
    * - B3
      - An output stage that copies M2 and M3 at equal density bounds its
        transconductance by 2 (gm/ID) Iq. Rw ≤ 270 ohm at ss_hot then needs
@@ -235,7 +237,9 @@ Findings of the plan's review
        differencing unit's sizer checks Rz and Cz at every corner, and
        ``test_input_and_z_resistance_within_15_percent`` and
        ``test_z_capacitance_agnd_current_and_z_offset_at_tt`` hold them
-       against the ``cdu_impedance`` bench. Rz misses 500 kohm at ss_hot.
+       against the ``cdu_impedance`` bench, and
+       ``test_z_resistance_is_the_magnitude_of_the_z_impedance`` holds Rz as
+       a magnitude (R2 below). Rz is at least 530 kohm at every corner.
    * - B5
      - The replica's current into AGND is 5 uA at tt and 7 uA at IBIAS of
        14 uA, over the 2 uA limit. Same finding as O5.
@@ -299,3 +303,59 @@ until that part is built.
        Iz dies out.
      - The ``allpass`` bench on the extracted CDBA and the gain-enhanced FVF,
        not built yet. Pending row hunt:case:fvf_loops_ring_down.
+
+Survivors of the random fault draw
+----------------------------------
+
+At a later review, eight single-line mutations were drawn at random in the
+sizer, the tables, the compiler, the netlister and the bench runner. Each was
+applied to a copy, the tables were rebuilt where the mutation touched them,
+and the whole test suite was run. Six were caught. The two that passed, and a
+Monte Carlo run that showed the first one's area wrong in use too, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The mismatch deck biased each gate at 1/VGS instead of VGS. A_VT moved
+       by less than 0.2%, the nfet's A_beta rose from 0.05 to 0.20 % um to
+       0.07 to 0.29 % um, and every test passed. Nothing held the beta term
+       or its correlation against a simulation.
+     - The fit runs at the mirrors' own drive (nfet VGS 0.82 V near the
+       sinks' gm/ID of 5, pfet VSG 0.53 V near the sources' 12) and writes
+       the bias it read back from its run into ``mismatch.json``.
+     - ``test_pair_spread_against_monte_carlo`` holds the current and gm
+       ratio spreads of the sinks' pair and of a source-family pair, 200
+       pairs each, within 15%. The ``mismatch_gate_inverted`` fault in
+       ``signoff/cdba.toml`` plants the mutation in a copy, rebuilds the fit
+       with ``hunt mismatch`` and runs these tests, which must fail. With the
+       mutated fit alone the source pair's gm spread is predicted 25% high.
+   * - R2
+     - The Z resistance was taken as the real part of the Z impedance. At
+       10 kHz the two are within about 1%, so no test told them apart, and
+       the suite passed with a ComplexWarning.
+     - Rz is the magnitude. The test run turns a ComplexWarning into an
+       error.
+     - ``test_z_resistance_is_the_magnitude_of_the_z_impedance`` adds 30 pF
+       at Z, so the phase at 10 kHz is large, and holds Rz to the magnitude
+       of the admittance summed by hand. The real part fails it.
+   * - R3
+     - The sizer took each mirror's share of alpha's spread as the spread of
+       its DC current ratio, sigma(dVGS) x gm/ID. alpha is a small-signal
+       ratio, and in strong inversion the gm ratio spreads about half as much.
+       A 200-sample Monte Carlo of the unit then at tt gave alpha sigmas of
+       0.42% and 0.30% against the sizer's 0.80% and 0.57%, so the sinks
+       carried far more gate, and G far more capacitance, than alpha needs.
+     - alpha's spread is the gm ratio's, from the tables' d(ln gm)/dVGS and
+       the fit's beta term with its correlation. The current spread stays
+       for the offset at z. The sinks went from 44 to 32 um² a device, the
+       shortest length their role allows.
+     - ``test_unit_alpha_spread_against_monte_carlo`` holds the sizer's alpha
+       sigmas at tt against 200 Monte Carlo samples of the sized unit within
+       15%, and ``test_three_sigma_of_a_mirror_from_pelgrom`` against the
+       square law by hand.

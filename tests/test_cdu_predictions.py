@@ -76,7 +76,7 @@ def test_unity_gain_with_the_input_capacitance_at_tt(cdu_result, measured):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with 5 pF at the inputs the sizer's phase at unity gain is "
-                   "-169.5 degrees on the p side against ngspice's -187.8 at tt (more than 10 degrees apart)")
+                   "-174.9 degrees on the n side against ngspice's -190.6 at tt (more than 10 degrees apart)")
 def test_phase_with_the_input_capacitance_at_tt(cdu_result, measured):
     mine, theirs = predicted(cdu_result, LOADED), measured[LOADED, "cin"]
     for side in ("p", "n"):

@@ -62,35 +62,52 @@ Every miss of the random run is the same point, an nfet at L = 0.5 um and VDS = 
 | this machine, 8 cores | 8 | 79 to 101 s | `make tables` and `.ci/run` on a clean clone |
 | the same, pinned to 2 cores (`taskset -c 0,1`) | 2 | 282 s | `.ci/run` on a clean clone |
 
-Each sweep takes 43 to 50 s of one core, the two Monte Carlo runs 21 s each. The 14 tables take 1,464 MB (104.6 MB each, float32) and the fit 6 kB.
+Each sweep takes 43 to 50 s of one core, the two Monte Carlo runs 21 s each (15 to 17 s at the present bias point). The 14 tables take 1,464 MB (104.6 MB each, float32) and the fit 6 kB.
 
 ## Mismatch
 
-The kit draws one threshold shift per device instance (`delvto` with `sw_mm_vth0` over sqrt(W L)), so one operating point of many instances gives many samples. The fit runs 250 pairs per length at 0.35, 0.5, 1, 2, 4 and 8 um, each device `w=4 nf=2`, on the `tt_mm` section at 27 C with seed 1, at VGS = 0.9 V and VDS = 0.6 V. Per pair it takes dVT from vth, and d(beta)/beta = dI/I + gm/ID dVT. A_VT and A_beta are sigma times sqrt(W L) of the pair's difference.
+The kit draws one threshold shift per device instance (`delvto` with `sw_mm_vth0` over sqrt(W L)), so one operating point of many instances gives many samples. The fit runs 250 pairs per length at 0.35, 0.5, 1, 2, 4 and 8 um, each device `w=4 nf=2`, on the `tt_mm` section at 27 C with seed 1. Per pair it takes dVT from vth, and d(beta)/beta = dI/I + gm/ID dVT. A_VT and A_beta are sigma times sqrt(W L) of the pair's difference. `hunt mismatch -o build/gmid` runs the fit again without sweeping the tables.
 
 | device | L (um) | A_VT (mV um) | A_beta (% um) | correlation | gm/ID (1/V) |
 | --- | --- | --- | --- | --- | --- |
-| nfet_01v8_lvt | 0.35 | 8.13 | 0.05 | +1.00 | 4.84 |
-| | 0.5 | 7.15 | 0.03 | -1.00 | 4.73 |
-| | 1 | 6.94 | 0.08 | -1.00 | 4.47 |
-| | 2 | 7.66 | 0.16 | -1.00 | 4.28 |
-| | 4 | 7.90 | 0.20 | -1.00 | 4.18 |
-| | 8 | 7.51 | 0.19 | -1.00 | 4.15 |
-| pfet_01v8_lvt | 0.35 | 16.23 | 1.95 | +1.00 | 3.26 |
-| | 0.5 | 14.27 | 1.71 | +1.00 | 3.87 |
-| | 1 | 13.85 | 1.56 | +1.00 | 4.46 |
-| | 2 | 15.30 | 2.04 | +1.00 | 4.62 |
-| | 4 | 15.77 | 2.13 | +1.00 | 4.72 |
-| | 8 | 14.99 | 1.91 | +1.00 | 4.85 |
+| nfet_01v8_lvt | 0.35 | 8.14 | 0.10 | +1.00 | 6.37 |
+| | 0.5 | 7.15 | 0.01 | +0.99 | 6.09 |
+| | 1 | 6.94 | 0.04 | -1.00 | 5.57 |
+| | 2 | 7.66 | 0.13 | -1.00 | 5.25 |
+| | 4 | 7.90 | 0.16 | -1.00 | 5.07 |
+| | 8 | 7.51 | 0.16 | -1.00 | 5.01 |
+| pfet_01v8_lvt | 0.35 | 16.26 | 2.38 | +1.00 | 6.94 |
+| | 0.5 | 14.29 | 2.04 | +1.00 | 9.54 |
+| | 1 | 13.86 | 1.90 | +1.00 | 11.97 |
+| | 2 | 15.31 | 2.31 | +1.00 | 12.16 |
+| | 4 | 15.78 | 2.40 | +1.00 | 12.46 |
+| | 8 | 14.99 | 2.20 | +1.00 | 13.24 |
 
-The kit's own coefficients are 5.456 mV um (nfet) and 10.89 mV um (pfet) per device, that is 7.72 and 15.40 mV um for a pair. With 250 pairs each A_VT carries about 4.5% of sampling error, which is the spread seen along L. The beta term is not a separate draw: it follows the threshold shift (correlation of one), through the mobility's dependence on the threshold, and for the pfet it cancels a quarter of the VGS error. So `Mismatch.sigma_vgs` adds the two parts with their correlation, dVGS = dVT - (dbeta/beta) / (gm/ID).
+The kit's own coefficients are 5.456 mV um (nfet) and 10.89 mV um (pfet) per device, that is 7.72 and 15.40 mV um for a pair. With 250 pairs each A_VT carries about 4.5% of sampling error, which is the spread seen along L. The beta term is not a separate draw. It follows the threshold shift (correlation of one), through the mobility's dependence on the threshold, and for the pfet it cancels an eighth to a quarter of the threshold term at the points tested below. So `Mismatch` adds the two parts with their correlation.
 
-`tests/test_gmid_mismatch.py` checks the fit against a second Monte Carlo of another gate area, 300 diode-connected pairs of W = 8 um (four fingers) and L = 1.5 um at 16 uA each, seed 2:
+### Bias point
+
+Because the beta term comes from the mobility, it grows with the gate drive, so the fit is taken where the mirrors that the sizer sizes run. The nfet pairs sit at VGS = 0.82 V, where L of 4 to 8 um gives gm/ID of 5.0 to 5.1, the sinks' target. The pfet pairs sit at VSG = 0.53 V, where L of 1 to 4 um gives 12.0 to 12.5, the source family's target at L = 2 um. VDS is 0.6 V for both, the drains of the sinks at AGND. The fit reads the bias back from its own run and writes it into `mismatch.json` as `vgs` and `vds` per device, signed as on the nodes (the pfet's are negative). A point far from these moves A_beta: at VGS = 0.9 V the nfet's A_beta at L = 4 um is 0.20 % um, and at 1.22 V, where the planted bug of `tests/faults/mismatch_gate_inverted.patch` puts it, 0.34 % um.
+
+### Current and gm spreads
+
+With both gates at one voltage, a mirror's DC current ratio moves by d(beta)/beta - (gm/ID) dVT and its gm ratio by d(beta)/beta - (d ln gm / dVGS) dVT. `Mismatch.current_ratio` and `Mismatch.gm_ratio` give the sigma of each, and `Table.log_slope("gm", ...)` gives the gm slope from the tables. In strong inversion the gm slope is about half of gm/ID, so the gm ratio spreads about half as much as the current ratio. alpha is a small-signal ratio, so the sizer takes each signal mirror's gm spread for alpha's 3-sigma band, and reports the current spread beside it for the offset at z.
+
+`tests/test_mismatch_spread.py` holds both against fixed-seed Monte Carlo runs (seed 11) of pairs at the sized unit's own bias, 200 pairs each. In its run at commit 99270b1:
+
+| pair | gm/ID (1/V) | current ratio, predicted | simulated | gm ratio, predicted | simulated |
+| --- | --- | --- | --- | --- | --- |
+| the sinks, two units of `w=4 nf=2 l=4` a side at MS_n's bias | 5.41 | 0.784% | 0.731% | 0.397% | 0.385% |
+| one unit of the source family, `w=4 nf=2 l=2` a side at MPB's bias | 12.30 | 5.837% | 5.824% | 4.045% | 4.047% |
+
+The same file runs 200 samples of the whole sized unit at tt (40 runs of five copies, seeds 11 to 50). The sizer's alpha_p sigma is 0.562% against 0.544% simulated, and alpha_n 0.397% against 0.407%. Each figure must lie within 15% of the simulation.
+
+`tests/test_gmid_mismatch.py` checks the VGS spread against a second Monte Carlo of another gate area, 300 diode-connected pairs of W = 8 um (four fingers) and L = 1.5 um at 16 uA each, seed 2:
 
 | device | gm/ID from the tables (1/V) | sigma(dVGS) predicted | simulated | ratio |
 | --- | --- | --- | --- | --- |
-| nfet_01v8_lvt | 11.66 | 2.137 mV | 2.161 mV | 0.989 |
-| pfet_01v8_lvt | 5.71 | 3.295 mV | 3.240 mV | 1.017 |
+| nfet_01v8_lvt | 11.66 | 2.129 mV | 2.161 mV | 0.985 |
+| pfet_01v8_lvt | 5.71 | 3.145 mV | 3.240 mV | 0.971 |
 
 Adding the pfet's two parts as independent gave 4.30 mV, 33% high, which is how the correlation was found.
 

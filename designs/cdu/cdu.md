@@ -31,7 +31,17 @@ A unit is a kit device of two 2-um fingers (one finger for the A references). Th
 | boost_pair | MB1, MB2 of each side | nfet | 1 | 4 units | 1.25 |
 | boost_load | ML1, ML2 of each side | pfet | 2 | 8 units | 1.25 |
 
-The sizer chose the sinks at 2 units of L = 5.5 um (8 by 5.5 um, 44 um2 of gate each). Cc is a 32 by 32 um MiM capacitor, about 2.07 pF at the nominal cap corner.
+The sizer chose the sinks at 2 units of L = 4 um (8 by 4 um, 32 um2 of gate each). Cc is a 32 by 32 um MiM capacitor, about 2.07 pF at the nominal cap corner.
+
+Each signal mirror's share of alpha's spread is the spread of its gm ratio, not of its DC current ratio, and in strong inversion it is about half as large (doc/gmid.md, section Mismatch). Taken as the current ratio, as in attempts 1 to 5 below, it put the sinks at 44 um2. With the gm ratio the 3-sigma band fits at tt with less gate than the role's shortest length gives, so the sinks now sit at that length, L = 4 um, and 3 sigma of alpha_p is 1.69% at tt against the 2.74% left of the window. A shorter floor lets the sizer go further, but it trades Rz and the input range for bandwidth (`hunt size cdu` with the role's `l` changed, all corners):
+
+| sink floor | sinks chosen | gate a device | bw_p at ss_hot | Rz at ss_hot | missed keys |
+| --- | --- | --- | --- | --- | --- |
+| 4 um (kept) | 2 units, L = 4 um | 32 um2 | 21.6 MHz | 548 kohm | 6 |
+| 3 um | 1 unit, L = 3.05 um | 12.2 um2 | 29.0 MHz | 350 kohm | 11 |
+| 2 um | 1 unit, L = 2.7 um | 10.8 um2 | 36.1 MHz | 369 kohm | 10 |
+
+With the shorter sinks Rz falls under 500 kohm at ss_hot, alpha leaves its window at +-25 uA at ss_hot, and alpha_p's 3-sigma band, fitted at tt, misses at a cold or hot corner. We keep 4 um until the unit is reworked for the all-pass.
 
 ## Wells and body bias
 
@@ -66,5 +76,6 @@ Each attempt was judged by `hunt size cdu` at all corners.
 | 3 | sink length chosen by the sizer at gm/ID 5, Z source cascoded | 49 checks, bandwidth of 10 to 12 MHz at ss_hot with the area fitted at every corner |
 | 4 | matched area fitted at tt only, cascode bias at L = 4, MZC at L = 1, replica source at L = 2 with 32 units | 33 checks |
 | 5 | the well on its own reference stack, a phase-margin check with 5 pF at the inputs | 46 checks in 12 keys, listed in `signoff/pending` |
+| 6 | alpha's spread from the mirrors' gm ratio, the sinks re-sized to 2 units at L = 4 um | 32 checks in 6 keys, listed in `signoff/pending` |
 
-The remaining misses trade against each other. A larger matched area fits the 3-sigma band at the cold corners but lowers the bandwidth at ss_hot, and the sinks' low gm/ID at ss_hot, which the mismatch budget needs, leaves the copies out of saturation at +-25 uA. With 5 pF at the inputs the input node's pole falls inside the loop's unity-gain band. With the loop open, the follower's drain sees only MI, so its source is not 1/gm but about 3.7 kohm at tt, and 5 pF there makes a pole near 9 MHz. The predicted phase margin is then near zero at tt and negative at ff_hot, and the study's transient steps show the loops oscillating with 5 pF at every corner. Without the 5 pF they settle.
+Attempt 6 meets the bandwidth, alpha's 3-sigma band and Rz at every corner. The remaining misses are the copies' saturation at +-25 uA at ss_hot (alpha itself stays in its window there), the replica source's saturation and VREF at fs_cold, and the loops' phase margin with 5 pF at the inputs. With 5 pF at the inputs the input node's pole falls inside the loop's unity-gain band. With the loop open, the follower's drain sees only MI, so its source is not 1/gm but about 3.7 kohm at tt, and 5 pF there makes a pole near 9 MHz. The predicted phase margin is then 1.7 to 20.7 degrees over the corners at 10 uA (2.6 and 5.1 at tt), against the 45 asked for, and the study's transient steps, run at the earlier sizes, show the loops oscillating with 5 pF at every corner. Without the 5 pF they settle.

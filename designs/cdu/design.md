@@ -78,7 +78,7 @@ The 3-sigma mirror error follows from the Pelgrom formula with A_VT = 5.46 mV um
 
 3 x 5.58 x 7.72 mV um / sqrt(124.8 um2) = 1.16 %
 
-With ngspice's gm/ID of 5.29 it is 1.10 %. The figure is for tt. At the cold corners gm/ID rises to 6.4 to 6.6 and the same area gives 1.3 to 1.4 %.
+With ngspice's gm/ID of 5.29 it is 1.10 %. The figure is for tt. At the cold corners gm/ID rises to 6.4 to 6.6 and the same area gives 1.3 to 1.4 %. This is the spread of the DC current ratio. alpha is a small-signal ratio and follows the gm ratio, which in strong inversion spreads about half as much (doc/gmid.md, section Mismatch), so this first cut carries more gate than alpha needs.
 
 We use 4 units per device rather than 8. With 8 units the finger width falls to 0.975 um, and a side scan at the same total W and L put VGS 18 mV higher. A row would also hold 10 unit pitches of 17 um.
 
