@@ -12,21 +12,28 @@ NFET = kit.DEVICES["nfet_01v8_lvt"]
 PLAN = mismatch.Plan(lengths=(1.0, 4.0), pairs=2000)
 
 
-def vectors(sigma_vt, beta_share, gm_id=5.0, seed=4):
-    """Run vectors of pairs whose thresholds differ by a known spread, with beta following the threshold."""
+def run_vectors(sigma_vt, plan, current, gm, seed):
+    """Run vectors of PLAN's pairs whose thresholds differ by a known spread, with current and gm functions of the shift."""
     generator = np.random.default_rng(seed)
     values = {}
-    for index, length in enumerate(PLAN.lengths):
-        spread = sigma_vt / math.sqrt(PLAN.width_um * length)
-        for pair in range(PLAN.pairs):
+    for index, length in enumerate(plan.lengths):
+        spread = sigma_vt / math.sqrt(plan.width_um * length)
+        for pair in range(plan.pairs):
             for side in "ab":
-                shift = generator.normal(0.0, spread / math.sqrt(2))
-                current = 1e-5 * math.exp(-gm_id * shift) * (1 + beta_share * shift)
-                name = f"@m.x{side}{index}_{pair}_0.m{NFET.model}"
-                values[f"i({name}[id])"] = np.array([current])
-                values[f"v({name}[vth])"] = np.array([0.5 + shift])
-                values[f"{name}[gm]"] = np.array([gm_id * current])
+                for unit in range(plan.units):
+                    shift = generator.normal(0.0, spread / math.sqrt(2))
+                    name = f"@m.x{side}{index}_{pair}_{unit}.m{NFET.model}"
+                    values[f"i({name}[id])"] = np.array([current(shift)])
+                    values[f"v({name}[vth])"] = np.array([0.5 + shift])
+                    values[f"{name}[gm]"] = np.array([gm(shift)])
     return values
+
+
+def vectors(sigma_vt, beta_share, gm_id=5.0, seed=4):
+    """Pairs with beta following the threshold."""
+    def current(shift):
+        return 1e-5 * math.exp(-gm_id * shift) * (1 + beta_share * shift)
+    return run_vectors(sigma_vt, PLAN, current, lambda shift: gm_id * current(shift), seed)
 
 
 def test_fit_recovers_a_known_threshold_spread():
@@ -57,20 +64,9 @@ def test_fit_refuses_a_pair_that_does_not_conduct():
 
 
 def unit_vectors(sigma_vt, plan, current_slope=5.0, gm_slope=2.5, seed=5):
-    """Vectors of pairs of PLAN.units parallel units each, whose current and gm fall with the threshold."""
-    generator = np.random.default_rng(seed)
-    values = {}
-    for index, length in enumerate(plan.lengths):
-        spread = sigma_vt / math.sqrt(plan.width_um * length)
-        for pair in range(plan.pairs):
-            for side in "ab":
-                for unit in range(plan.units):
-                    shift = generator.normal(0.0, spread / math.sqrt(2))
-                    name = f"@m.x{side}{index}_{pair}_{unit}.m{NFET.model}"
-                    values[f"i({name}[id])"] = np.array([1e-5 * math.exp(-current_slope * shift)])
-                    values[f"{name}[gm]"] = np.array([5e-5 * math.exp(-gm_slope * shift)])
-                    values[f"v({name}[vth])"] = np.array([0.5 + shift])
-    return values
+    """Pairs of PLAN.units parallel units each, whose current and gm fall with the threshold."""
+    return run_vectors(sigma_vt, plan, lambda shift: 1e-5 * math.exp(-current_slope * shift),
+                       lambda shift: 5e-5 * math.exp(-gm_slope * shift), seed)
 
 
 @pytest.mark.parametrize("units", [1, 2])
