@@ -508,10 +508,10 @@ def alpha_samples(netlist_path, corner, samples, folder, seed=1, ibias=10e-6, te
     if corner.res != "nominal" or corner.cap != "nominal":
         raise HuntError(f"the mismatch runs use the kit's nominal passives, so corner {corner.name} is not one of them")
     folder = Path(folder)
-    batches = [(start, min(BATCH, samples - start)) for start in range(0, samples, BATCH)]
+    batches = [min(BATCH, samples - start) for start in range(0, samples, BATCH)]
 
     def run(batch):
-        index, (start, copies) = batch
+        index, copies = batch
         where = folder / f"{corner.name}-{index}"
         log = spice.run(mismatch_deck(netlist_path, corner, ibias, seed + index, copies, template), where, "cdu_mismatch")
         values = spice.printed(log)
