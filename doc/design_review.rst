@@ -335,10 +335,11 @@ Monte Carlo run that showed the first one's area wrong in use too, are below.
        ``signoff/cdba.toml`` plants the mutation in a copy, rebuilds the fit
        with ``hunt mismatch`` and runs these tests, which must fail. The
        tests' own pairs share the fit's deck, so under the patch they run at
-       the inverted gate too, and all five pair tests fail (a signoff faults
-       run: simulated spreads of 0.06 to 0.8% against predictions of 0.4 to
-       6.9%). The mutated fit alone, held against the pairs at their right
-       bias in a separate run, predicts the source pair's gm spread 25% high
+       the inverted gate too, and all five pair tests fail (``signoff run
+       signoff/cdba.toml --only faults`` at commit 98652df: simulated spreads
+       of 0.06 to 0.8% against predictions of 0.4 to 6.9%). The mutated fit
+       alone, held against the pairs at their right bias in a one-off run
+       outside the suite, predicts the source pair's gm spread 25% high
        (5.08% against 4.05%) and its current spread 18% high.
    * - R2
      - The Z resistance was taken as the real part of the Z impedance. At
