@@ -314,8 +314,7 @@ def _sink_area(tables, coefficients, role, current, corners, rooms):
         for corner in corners:
             found = tables[corner.name][role.device.name]
             vds = corner.vdd / 2
-            slope = found.log_slope("gm", float(l), _vgs_at(found, float(l), width, current, vds), vds)
-            spread = coefficients.gm_ratio(role.device.name, width, float(l), slope)
+            spread = _gm_spread(found, coefficients, width, float(l), _vgs_at(found, float(l), width, current, vds), vds)
             if SIGMAS * math.sqrt(2) * spread > rooms[corner.name, "p"] or SIGMAS * spread > rooms[corner.name, "n"]:
                 fits = False
                 break
@@ -327,14 +326,18 @@ def _sink_area(tables, coefficients, role, current, corners, rooms):
     return l, units
 
 
+def _gm_spread(found, coefficients, width_um, l, vgs, vds, vsb=0.0):
+    """Sigma of the gm ratio of a mirror pair of FOUND's device type at a bias point."""
+    return coefficients.gm_ratio(found.device, width_um, l, found.log_slope("gm", l, vgs, vds, vsb))
+
+
 def mirror_spreads(built, devices, tables, corner, coefficients, role):
     """Per matched pair, by its sink's name: (sigma of the gm ratio, sigma of the DC current ratio)."""
     found = tables[corner.name][role.device.name]
     spreads = {}
     for sink, _ in role.matched:
         point, device = built.points[sink], devices[sink]
-        slope = found.log_slope("gm", device.l, point.vgs, point.vds, point.vsb)
-        spreads[sink] = (coefficients.gm_ratio(role.device.name, device.width_um, device.l, slope),
+        spreads[sink] = (_gm_spread(found, coefficients, device.width_um, device.l, point.vgs, point.vds, point.vsb),
                          coefficients.current_ratio(role.device.name, device.width_um, device.l, point.gm_id))
     return spreads
 
