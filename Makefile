@@ -8,10 +8,11 @@ TABLE_SOURCES := $(addprefix hunt/gmid/,build.py corners.py mismatch.py raw.py s
   $(wildcard hunt/gmid/decks/*.cir signoff/*.limits.toml)
 TABLES := build/gmid/manifest.json
 SIZER_SOURCES := $(wildcard hunt/sizer/*.py) hunt/netlist.py hunt/cli.py hunt/kit.py hunt/gmid/table.py hunt/gmid/mismatch.py
-SIZE := build/size/cdu.json
+SIZE := build/size/cdu.json build/size/buffer.json
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sample_pair.spice build/netlist/cdu.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sample_pair.spice build/netlist/cdu.spice \
+  build/netlist/buffer.spice
 SAMPLES := build/gds/samples/.written
 
 .PHONY: all venv tables plots accuracy bench size views netlists lock test signoff samples-signoff clean cdu-op cdu-study
@@ -46,18 +47,24 @@ accuracy: $(TABLES)
 bench: $(TABLES)
 	$(VENV)/bin/python benchmarks/lookup_speed.py
 
-# the differencing unit at every corner; a missed target must stand in signoff/pending
-$(SIZE): designs/cdu/cdu.toml designs/cdu/cdu.spice signoff/pending $(TABLES) $(SIZER_SOURCES)
+# each block at every corner; a missed target must stand in signoff/pending
+build/size/cdu.json: designs/cdu/cdu.toml designs/cdu/cdu.spice signoff/pending $(TABLES) $(SIZER_SOURCES)
 	$(HUNT) size cdu -o $@ --pending signoff/pending
+
+build/size/buffer.json: designs/buffer/buffer.toml designs/buffer/buffer.spice signoff/pending $(TABLES) $(SIZER_SOURCES)
+	$(HUNT) size buffer -o $@ --pending signoff/pending
 
 size: $(SIZE)
 
-build/netlist/cdu.spice: $(SIZE)
+build/netlist/cdu.spice: build/size/cdu.json
 	$(HUNT) netlist cdu -o $@
 
-# the same with the FVF loops broken at the follower drains, for the loop-gain bench
-build/probe/cdu.spice: $(SIZE)
-	$(HUNT) netlist cdu --probe -o $@
+build/netlist/buffer.spice: build/size/buffer.json
+	$(HUNT) netlist buffer -o $@
+
+# the same with the loops broken (the FVF loops at the follower drains, the buffer's at its followers' gates)
+build/probe/%.spice: build/size/%.json
+	$(HUNT) netlist $* --probe -o $@
 
 build/gds/%.gds: designs/cdu/%.toml $(VENV)/.installed $(SOURCES)
 	$(HUNT) layout $< -o $@
@@ -73,7 +80,7 @@ $(SAMPLES): designs/samples/library.toml $(wildcard designs/samples/*.toml) $(VE
 	$(HUNT) samples $< -o $(@D)
 	touch $@
 
-views: $(GDS) $(NETLISTS) build/probe/cdu.spice $(SAMPLES)
+views: $(GDS) $(NETLISTS) build/probe/cdu.spice build/probe/buffer.spice $(SAMPLES)
 
 # committed copies of the generated netlists, which signoff holds equal to the rebuilt ones
 netlists: $(NETLISTS)

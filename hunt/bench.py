@@ -12,7 +12,9 @@ RESCAP = {"low": "low", "nominal": "typical", "high": "high"}      # rescap/res_
 # A device of N units is written as instances X<NAME>_1 to X<NAME>_N, so a deck cannot name every unit.
 # It saves units 1 to UNIT_LIMIT and prints the ones that exist, and the runner sums them here.
 UNIT_LIMIT = 1000
-SUMS = {"well_current": (("xdut.xmf_p", "xdut.xmf_n", "xdut.xmfr"), ("ibs", "ibd"))}
+SUMS = {"well_current": (("xdut.xmf_p", "xdut.xmf_n", "xdut.xmfr"), ("ibs", "ibd")),
+        "buffer_well_current": (("xdut.xm1", "xdut.xm3", "xdut.xm1p", "xdut.xm3p"), ("ibs", "ibd")),
+        "iq": (("xdut.xmpo",), ("id",))}
 
 _UNIT = re.compile(r"^@m\.(.+)_(\d+)\.[^.\[]+\[(\w+)\]$")
 

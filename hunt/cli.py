@@ -47,14 +47,22 @@ def _design_path(block):
     return path
 
 
+def _sizer(block):
+    from hunt.sizer import buffer, cdu
+    sizers = {"cdu": cdu, "buffer": buffer}
+    if block not in sizers:
+        raise HuntError(f"the sizer knows the blocks {', '.join(sizers)}, not '{block}'")
+    return sizers[block]
+
+
 def size(arguments):
     from hunt.sizer import cdu, pending
-    if arguments.block != "cdu":
-        raise HuntError(f"the sizer knows the block cdu, not '{arguments.block}'")
-    result = cdu.size(_design_path(arguments.block), Path(arguments.tables))
-    cdu.write(result, arguments.output)
+    sizer = _sizer(arguments.block)
+    output = arguments.output or f"build/size/{arguments.block}.json"
+    result = sizer.size(_design_path(arguments.block), Path(arguments.tables))
+    cdu.write(result, output)
     print(cdu.summary(result))
-    print(f"{arguments.output}: {'sized' if not result.misses else 'NOT sized, ' + str(len(result.misses)) + ' misses'}")
+    print(f"{output}: {'sized' if not result.misses else 'NOT sized, ' + str(len(result.misses)) + ' misses'}")
     if result.misses:
         if not arguments.pending:
             raise HuntError(f"{arguments.block} misses {len(result.misses)} targets, so it is not sized")
@@ -66,7 +74,7 @@ def block_netlist(arguments):
     from hunt.sizer import cdu
     output = arguments.output
     devices, topology, design, sized = cdu.read_size(Path(arguments.size or f"build/size/{arguments.group}.json"))
-    probes = cdu.PROBED if arguments.probe else None
+    probes = _sizer(topology.name).PROBED if arguments.probe else None
     text = netlist.block_subckt(topology, devices, design.cc_um, f"{GENERATOR} {arguments.group}", probes)
     if not sized:
         first, rest = text.split("\n", 1)
@@ -126,11 +134,12 @@ def main(argv=None):
         command.add_argument("-o", "--output", required=True)
         if name == "netlist":
             command.add_argument("--size", help="size file of the block (default: build/size/BLOCK.json)")
-            command.add_argument("--probe", action="store_true", help="break the FVF loops at the follower drains")
+            command.add_argument("--probe", action="store_true",
+                                 help="break the block's loops for a loop-gain bench (the cdu's FVF loops, the buffer's W loop)")
         command.set_defaults(action=action)
     command = commands.add_parser("size", help="size a block at every corner from the gm/ID tables")
     command.add_argument("block", help="block name, with its design file in designs/BLOCK/BLOCK.toml")
-    command.add_argument("-o", "--output", default="build/size/cdu.json")
+    command.add_argument("-o", "--output", help="size file (default: build/size/BLOCK.json)")
     command.add_argument("--tables", default="build/gmid")
     command.add_argument("--pending", help="open-items list in which every missed target must stand")
     command.set_defaults(action=size)

@@ -49,8 +49,11 @@ def block_subckt(topology, devices, cc_um, generator, probes=None):
         size = f"w={_um(device.fingers * UNIT_FINGER_W_UM * 1000)} l={_um(device.l * 1000)} nf={device.fingers}"
         for unit in range(1, device.units + 1):
             lines.append(f"X{element.name}_{unit} {' '.join(nodes)} {element.model} {size}")
+    # devices moved onto the same new node share one break, named after the first of them
+    breaks = {}
     for name, (old, new) in probes.items():
-        side = name.split("_")[-1]
+        breaks.setdefault((old, new), name.split("_")[-1])
+    for (old, new), side in breaks.items():
         lines.append(f"VLOOP_{side} {new} {old} dc 0 ac 0")
         lines.append(f"ILOOP_{side} 0 {new} dc 0 ac 0")
     lines.append(f".ends {topology.name}")

@@ -15,3 +15,10 @@ def cdu_result():
     """The differencing unit sized from the committed design file, once a session."""
     from hunt.sizer import cdu
     return cdu.size("designs/cdu/cdu.toml")
+
+
+@pytest.fixture(scope="session")
+def buffer_result():
+    """The buffer sized from the committed design file, once a session."""
+    from hunt.sizer import buffer
+    return buffer.size("designs/buffer/buffer.toml")

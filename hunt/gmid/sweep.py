@@ -32,7 +32,7 @@ class Grid:
                       4.7, 5.5, 6.5, 8.0)
     vgs: tuple = (0.0, 1.26, 0.01)       # start, stop, step in volts
     vds: tuple = (0.0, 1.26, 0.03)
-    vsb: tuple = (-0.4, 0.9, 0.1)
+    vsb: tuple = (-0.6, 0.9, 0.1)
     finger_um: float = kit.UNIT_FINGER_W_UM
 
     def axes(self):

@@ -65,6 +65,7 @@ class Circuit:
     capacitors: list = field(default_factory=list)     # (name, node, node, farad)
     fixed: dict = field(default_factory=dict)           # node -> volts
     sources: list = field(default_factory=list)         # (plus, minus, amps), current leaves plus
+    resistors: list = field(default_factory=list)       # (name, node, node, ohms)
 
     def __post_init__(self):
         names = set(self.fixed)
@@ -74,6 +75,10 @@ class Circuit:
             names.update((first, second))
         for plus, minus, _ in self.sources:
             names.update((plus, minus))
+        for name, first, second, ohms in self.resistors:
+            if not ohms > 0:
+                raise HuntError(f"resistor {name} has {ohms} ohm; a resistor is positive")
+            names.update((first, second))
         self.nodes = sorted(names)
         self.index = {node: position for position, node in enumerate(self.nodes)}
         self.free = [node for node in self.nodes if node not in self.fixed]
@@ -157,6 +162,12 @@ class Circuit:
         for plus, minus, amps in self.sources:
             currents[self.index[plus]] += amps
             currents[self.index[minus]] -= amps
+        for _, first, second, ohms in self.resistors:
+            a, b = self.index[first], self.index[second]
+            flow = (voltages[a] - voltages[b]) / ohms
+            currents[a] += flow
+            currents[b] -= flow
+            _stamp(jacobian, a, b, 1 / ohms)
         return currents, jacobian
 
     def _biases(self, transistor, drain, source, voltages):
@@ -217,12 +228,13 @@ class Circuit:
         return points
 
     # SMALL SIGNAL
-    def ac(self, frequencies, injections=None, probes=None, split=None, capacitors=(), release=()):
+    def ac(self, frequencies, injections=None, probes=None, split=None, capacitors=(), release=(), resistors=()):
         """Node voltages (and probe currents) for AC currents injected into nodes.
 
         split moves one terminal of a transistor onto a node of its own ({name: (node, new node)}), and probes are
         ideal voltage sources (plus, minus, volts) that join such nodes again, so that a loop can be broken without
-        moving the operating point. A released node is held at DC and free at AC. Returns (voltages by node, currents of the probes) over the frequencies."""
+        moving the operating point. A released node is held at DC and free at AC, and the extra resistors and
+        capacitors are AC loads only. Returns (voltages by node, currents of the probes) over the frequencies."""
         injections = injections or {}
         probes = probes or []
         split = split or {}
@@ -255,6 +267,8 @@ class Circuit:
                 _stamp(capacitance, first, second, value)
         for _, first, second, value in (*self.capacitors, *capacitors):
             _stamp(capacitance, index.get(first), index.get(second), value)
+        for _, first, second, ohms in (*self.resistors, *resistors):
+            _stamp(conductance, index.get(first), index.get(second), 1 / ohms)
         excitation = np.zeros(size, dtype=complex)
         for node, amps in injections.items():
             excitation[index[node]] += amps

@@ -7,11 +7,18 @@ from hunt import kit
 from hunt.kit import HuntError
 from hunt.reading import read, take
 
-TOP_KEYS = {"block", "topology", "ibias", "report_ibias", "input_range", "input_capacitance", "cc_um", "roles", "budget",
-            "mismatch_corners"}
+TOP_KEYS = {"block", "topology", "ibias", "report_ibias", "cc_um", "roles", "budget"}
+BLOCK_KEYS = {   # required, then optional, per block
+    "cdu": ({"input_range", "input_capacitance"}, {"mismatch_corners"}),
+    "buffer": ({"swing"}, set()),
+}
 ROLE_KEYS = {"device", "l", "fingers", "gm_id", "members", "units", "well", "matched", "saturated"}
-BUDGET_KEYS = {"alpha_low", "alpha_high", "matched_drains_mv", "saturation_margin", "loop_gain", "bandwidth", "rin",
-               "rz", "cz", "vin_offset", "agnd_current", "replica_fraction", "phase_margin"}
+BUDGETS = {
+    "cdu": {"alpha_low", "alpha_high", "matched_drains_mv", "saturation_margin", "loop_gain", "bandwidth", "rin",
+            "rz", "cz", "vin_offset", "agnd_current", "replica_fraction", "phase_margin"},
+    "buffer": {"saturation_margin", "follow", "beta", "load", "rw", "quiescent_spread", "drive_ratio", "drive_error",
+               "phase_margin", "series_r", "series_c", "forward_bias", "supply_current"},
+}
 
 
 @dataclass
@@ -41,14 +48,18 @@ class Design:
     roles: dict
     budget: dict
     mismatch_corners: list = None    # where the matched area must fit the alpha window; every corner when None
+    swing: float = None              # V, the level of Z and W either side of AGND where the buffer is checked
 
 
 def load(path):
     path = Path(path)
     data = read(path, "design file")
     where = str(path)
-    _known(data, TOP_KEYS, where)
     block = take(data, "block", str, where)
+    if block not in BLOCK_KEYS:
+        raise HuntError(f"{where}: the sizer knows the blocks {', '.join(BLOCK_KEYS)}, not '{block}'")
+    required, optional = BLOCK_KEYS[block]
+    _known(data, TOP_KEYS | required | optional, where)
     topology = Path(take(data, "topology", str, where))
     ibias = _positive(data, "ibias", where)
     report = data.get("report_ibias", [])
@@ -59,12 +70,13 @@ def load(path):
         raise HuntError(f"{where}: no roles")
     roles = {name: _role(name, entry, where) for name, entry in roles_table.items()}
     budget_table = take(data, "budget", dict, where)
-    _known(budget_table, BUDGET_KEYS, f"{where} [budget]")
-    missing = sorted(BUDGET_KEYS - set(budget_table))
+    keys = BUDGETS[block]
+    _known(budget_table, keys, f"{where} [budget]")
+    missing = sorted(keys - set(budget_table))
     if missing:
         raise HuntError(f"{where} [budget] has no {', '.join(missing)}")
     budget = {}
-    for key in BUDGET_KEYS:
+    for key in keys:
         value = budget_table[key]
         if not _number(value):
             raise HuntError(f"{where} [budget]: '{key}' must be a number, not {value!r}")
@@ -73,9 +85,10 @@ def load(path):
     if mismatch_corners is not None and (not isinstance(mismatch_corners, list) or not mismatch_corners
                                          or not all(isinstance(name, str) for name in mismatch_corners)):
         raise HuntError(f"{where}: 'mismatch_corners' must be a list of corner names")
-    return Design(path, block, topology, ibias, [float(value) for value in report], _positive(data, "input_range", where),
-                  _positive(data, "input_capacitance", where), _positive(data, "cc_um", where), roles, budget,
-                  mismatch_corners)
+    figures = {key: _positive(data, key, where) for key in sorted(required)}
+    return Design(path, block, topology, ibias, [float(value) for value in report], figures.get("input_range"),
+                  figures.get("input_capacitance"), _positive(data, "cc_um", where), roles, budget, mismatch_corners,
+                  figures.get("swing"))
 
 
 def _role(name, entry, where):

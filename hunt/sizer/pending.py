@@ -8,6 +8,7 @@ from hunt.kit import HuntError
 
 def key(figure):
     """The open-item key of a missed figure, the same for every corner and input level."""
+    figure = re.sub(r" [+-]?\d+(\.\d+)? mV$", "", figure)
     return re.sub(r"[+-]?\d+(\.\d+)? uA ", "", figure).replace(" ", "_")
 
 

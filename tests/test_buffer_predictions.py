@@ -1,0 +1,127 @@
+import pytest
+
+from hunt.gmid import corners
+from hunt.sizer import buffer, cdu
+
+CORNERS = [corner.name for corner in corners.read_corners()]
+POINTS = [(name, 10e-6) for name in CORNERS]
+REPORTED = [("tt", 7e-6), ("tt", 14e-6)]
+LOADS = {"open": {}, "load": {"rl": 10e3}, "series": {"rs": 6e3, "cs": 25e-12}}
+LEVELS = (-0.112, 0.0, 0.112)
+COLD = ("ss_cold", "ff_cold", "sf_cold", "fs_cold")
+
+
+def label(point):
+    return f"{point[0]}-{point[1] * 1e6:g}uA"
+
+
+def tag(extra):
+    return "-".join(f"{key}{value:g}" for key, value in extra.items()) or "plain"
+
+
+def drive_tag(result, point, level):
+    return tag({"zdc": level, "idrive": result.design.budget["drive_ratio"] * predicted(result, point)["iq"]})
+
+
+def predicted(result, point):
+    return cdu.analysis_at(result, point)["figures"]
+
+
+@pytest.fixture(scope="module")
+def measured(buffer_result, tmp_path_factory):
+    jobs = []
+    for point in POINTS + REPORTED:
+        jobs += [(point, name, {}) for name in ("op", "voltage", "impedance")]
+    for point in POINTS:
+        jobs += [(point, "loop", extra) for extra in LOADS.values() if extra]
+        jobs += [(point, "loop", {}), (point, "step", {})]
+        iq = predicted(buffer_result, point)["iq"]
+        jobs += [(point, "drive", {"zdc": level, "idrive": buffer_result.design.budget["drive_ratio"] * iq})
+                 for level in LEVELS]
+    return buffer.measure(buffer_result, jobs, tmp_path_factory.mktemp("buffer_benches"), "test")
+
+
+def miss(condition, reason):
+    return pytest.mark.xfail(condition=condition, strict=False, reason=f"listed miss: {reason}")
+
+
+@pytest.mark.parametrize("point", POINTS + REPORTED, ids=label)
+def test_beta_within_0p005(buffer_result, measured, point, request):
+    if point == ("sf_cold", 10e-6):
+        request.applymarker(miss(True, "beta at sf_cold is 0.9901 in the sizer against 1.0007 in ngspice, where the "
+                                 "floating pair is starved and the wells' junctions carry their bias"))
+    assert predicted(buffer_result, point)["beta"] == pytest.approx(measured[point, "plain"]["beta"], abs=0.005)
+
+
+@pytest.mark.parametrize("point", POINTS + REPORTED, ids=label)
+def test_rw_within_15_percent(buffer_result, measured, point):
+    assert predicted(buffer_result, point)["rout_w"] == pytest.approx(measured[point, "plain"]["rout_w"], rel=0.15)
+
+
+@pytest.mark.parametrize("point", POINTS + REPORTED, ids=label)
+def test_bandwidth_within_20_percent(buffer_result, measured, point):
+    assert predicted(buffer_result, point)["bw_v"] == pytest.approx(measured[point, "plain"]["bw_v"], rel=0.2)
+
+
+@pytest.mark.parametrize("point", POINTS + REPORTED, ids=label)
+def test_quiescent_and_supply_current_within_5_percent(buffer_result, measured, point):
+    mine, theirs = predicted(buffer_result, point), measured[point, "plain"]
+    assert mine["supply_current"] == pytest.approx(theirs["supply_current"], rel=0.05)
+    assert mine["iq"] == pytest.approx(abs(theirs["iq"]), rel=0.05)
+
+
+# the sizer's loop is more stable than ngspice's by 5 to 10 degrees with W unloaded (designs/buffer/design.md)
+PHASE_MISSES = {("tt", "open"), ("ss_cold", "open"), ("ff_hot", "open"), ("ff_cold", "open"), ("sf_cold", "open"),
+                ("fs_cold", "open"), ("ss_cold", "load"), ("sf_cold", "load")}
+
+
+@pytest.mark.parametrize("load", LOADS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_phase_margin_within_5_degrees(buffer_result, measured, corner, load, request):
+    if (corner, load) in PHASE_MISSES:
+        request.applymarker(miss(True, f"phase margin with W {load} at {corner} more than 5 degrees from ngspice"))
+    point = (corner, 10e-6)
+    theirs = measured[point, tag(LOADS[load])]["pm_w"]
+    assert predicted(buffer_result, point)[f"pm_{load}"] == pytest.approx(theirs, abs=5)
+
+
+@pytest.mark.parametrize("level", LEVELS, ids=lambda level: f"{level * 1e3:+.0f}mV")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_drive_error_within_10_mv(buffer_result, measured, corner, level, request):
+    if (corner, level) == ("sf_cold", 0.112):
+        request.applymarker(miss(True, "at sf_cold with Z at +112 mV the pfet stage's source MYP is in triode, "
+                                 "ngspice gives 20.6 and 32.6 mV against the sizer's 3.8 and 12.8 mV"))
+    point = (corner, 10e-6)
+    mine = cdu.analysis_at(buffer_result, point)["drive"]
+    theirs = measured[point, drive_tag(buffer_result, point, level)]
+    for way in ("source", "sink"):
+        assert mine[f"drive {way} {level * 1e3:+.0f} mV"] == pytest.approx(theirs[f"w_drive_{way}"], abs=10e-3), way
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_w_follows_z_within_5_mv(measured, corner):
+    assert abs(measured[(corner, 10e-6), "plain"]["follow"]) <= 5e-3
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_well_forward_bias_within_20_mv(buffer_result, measured, corner, request):
+    if corner in COLD:
+        request.applymarker(miss(True, "the tables hold no junction current, and at the cold corners the junctions "
+                                 "of the input devices take the well's bias current (hunt:case:buffer_well_junction)"))
+    point = (corner, 10e-6)
+    for well in ("wn", "wp"):
+        theirs = measured[point, "plain"][f"forward_{well}"]
+        assert predicted(buffer_result, point)[f"forward_{well}"] == pytest.approx(theirs, abs=0.02), well
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_well_forward_bias_in_ngspice_under_the_limit(buffer_result, measured, corner):
+    for well in ("wn", "wp"):
+        assert measured[(corner, 10e-6), "plain"][f"forward_{well}"] <= buffer_result.design.budget["forward_bias"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_step_with_the_allpass_load_settles_without_ringing(measured, corner):
+    found = measured[(corner, 10e-6), "plain"]
+    assert found["ringing"] <= 0.02
+    assert found["step_settle"] < 1e-6

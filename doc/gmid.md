@@ -10,7 +10,7 @@ Each table comes from one ngspice process, on one thread, that holds one instanc
 | --- | --- | --- |
 | VGS | 0 to 1.26 V | 10 mV |
 | VDS | 0 to 1.26 V | 30 mV |
-| VSB | -0.4 to 0.9 V | 0.1 V |
+| VSB | -0.6 to 0.9 V | 0.1 V |
 | L | 0.35 to 8 um | 38 values, see below |
 
 - Devices: `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`, each instance written as the netlister writes a unit (`w=4 nf=2`, two fingers of `kit.UNIT_FINGER_W_UM` = 2 um).
