@@ -68,9 +68,13 @@ Findings of the plan's review
      - Two-stage DFVF follower. Z drives M3, W drives M1, the high-impedance
        drain of M3 drives the pfet pull-up, and no copy of M2 drives W. Note
        that this pull-down is still class A (see C2).
-     - The buffer, not built yet. An operating-point test that W follows Z
-       within 5 mV at each corner, a loop-gain bench with at least 45 degrees
-       of phase margin, and rows beta and rout_w.
+     - ``test_w_follows_z_within_5_mv`` (``tests/test_buffer_predictions.py``)
+       on the buffer's operating-point bench at seven corners (2.6 mV at most),
+       and ``test_refuses_a_copy_of_m2_on_w_as_a_positive_loop``, in which the
+       sizer refuses a topology with M2 copied onto W. The loop-gain bench with
+       three loads runs at every corner; the margin with W unloaded misses
+       (pending row hunt:size:buffer:pm_w_open). Rows beta and rout_w wait for
+       the whole CDBA's benches.
    * - O3
      - Equation 6 of the CDBA dissertation, section 4.2.1, has no
        single-CDBA network with the output at W or Z, so a bench built that
@@ -101,7 +105,7 @@ Findings of the plan's review
      - The replica at IB1/8 sends 5 to 6 uA into AGND against a 2 uA limit.
        MF's VSB at ff is 0.632 V, just past a table that ended at 0.63 V.
      - minor
-     - Replica at IB1/20 or less. The tables sweep VSB from -0.4 to 0.9 V.
+     - Replica at IB1/20 or less. The tables sweep VSB from -0.6 to 0.9 V (from -0.4 V until the buffer needed 0.6 V of forward bias).
      - The replica runs at IB1/48 and the sizer checks IB1/20 and the AGND
        current at every corner; ``test_z_capacitance_agnd_current_and_z_offset_at_tt``
        holds the predicted AGND current against the ``cdu_op`` bench. Row
@@ -287,8 +291,12 @@ until that part is built.
        example from a complementary input pair), and the replica sets only
        its quiescent current. The buffer gets a bench of its own that sinks
        several times the quiescent current.
-     - The buffer, not built yet. Pending row
-       hunt:case:buffer_class_ab_sink.
+     - The buffer's ``drive`` bench (``benches/buffer_drive.cir``) sources
+       and sinks four times the quiescent current with Z at -112, 0 and
+       +112 mV, held against the sizer by ``test_drive_error_within_10_mv``
+       at seven corners. W stays within 32.6 mV of Z in every case. The
+       w_drive row comes with the whole CDBA (pending row
+       hunt:case:buffer_class_ab_sink).
    * - C3
      - The all-pass transient does not show that the boosted FVF loops are
        stable. A boost stage of about 0.2 mS into 1.4 pF after the
@@ -303,6 +311,55 @@ until that part is built.
        Iz dies out.
      - The ``allpass`` bench on the extracted CDBA and the gain-enhanced FVF,
        not built yet. Pending row hunt:case:fvf_loops_ring_down.
+
+Review of the class-AB buffer change
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - With a fixed forward bias the input stages have no window over the
+       all-pass swing at fs_cold and ff_hot.
+     - Each input stage's well is biased one VGS of a diode above its
+       sources, which tracks the corner, and the follower loops are folded so
+       that M2 does not stack under M1. The sizer checks every device with
+       Z = W at -112, 0 and +112 mV and refuses a well over 0.6 V.
+     - ``hunt size buffer``. The window still misses at fs_cold and sf_cold at
+       the swing's ends (pending rows hunt:size:buffer:saturation_M1, _M1P,
+       _MY, _MYP), as designs/buffer/design.md shows.
+   * - D2
+     - The pull-down's sense was stated two ways.
+     - The pfet stage's M3P drains into B, the pull-down's gate, and rises
+       with V(W) - V(Z). The sizer holds the slope of the current into W
+       against V(W) at every corner, in all and through each output device.
+     - ``test_every_path_into_w_falls_as_w_rises`` and
+       ``test_refuses_a_copy_of_m2_on_w_as_a_positive_loop``.
+   * - D3
+     - The budget failed at the generator's allowed output, with the output
+       current spread from 36 to 95 uA.
+     - A floating class-AB pair sets the quiescent current.
+     - The sizer's quiescent spread at every corner: -64% at sf_cold, +53% at
+       ff_hot (pending row hunt:size:buffer:quiescent_spread). The whole
+       budget comes with the whole CDBA.
+   * - D4
+     - w_drive's sink failed at ff_hot with one stage on the pull-down.
+     - Both output devices are driven by two stages through the floating
+       pair.
+     - ``test_drive_error_within_10_mv``: 9.7 mV at ff_hot when sinking.
+   * - D5
+     - The all-pass gate cannot see an unstable buffer.
+     - The buffer's loop bench at three loads and a step bench with the
+       all-pass load.
+     - ``test_phase_margin_within_5_degrees`` and
+       ``test_step_with_the_allpass_load_settles_without_ringing`` at seven
+       corners. The all-pass bench's own gate comes later (pending row
+       hunt:part:allpass_bench).
 
 Survivors of the random fault draw
 ----------------------------------

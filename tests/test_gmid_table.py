@@ -123,7 +123,7 @@ def test_edges_of_the_table_are_inside(tables):
 def test_built_tables_refuse_past_each_axis():
     found = table.load("tt", "pfet_01v8_lvt", BUILT)
     for point in ((0.34, 0.6, 0.6, 0.0), (8.01, 0.6, 0.6, 0.0), (1.0, 1.27, 0.6, 0.0), (1.0, 0.6, 1.27, 0.0),
-                  (1.0, 0.6, 0.6, -0.41), (1.0, 0.6, 0.6, 0.91)):
+                  (1.0, 0.6, 0.6, -0.61), (1.0, 0.6, 0.6, 0.91)):
         with pytest.raises(HuntError, match="outside"):
             found.lookup("gm", *point)
 
