@@ -15,12 +15,8 @@ def label(point):
     return f"{point[0]}-{point[1] * 1e6:g}uA"
 
 
-def tag(extra):
-    return "-".join(f"{key}{value:g}" for key, value in extra.items()) or "plain"
-
-
 def drive_tag(result, point, level):
-    return tag({"zdc": level, "idrive": result.design.budget["drive_ratio"] * predicted(result, point)["iq"]})
+    return buffer.values_of({"zdc": level, "idrive": result.design.budget["drive_ratio"] * predicted(result, point)["iq"]})
 
 
 def predicted(result, point):
@@ -81,7 +77,7 @@ def test_phase_margin_within_5_degrees(buffer_result, measured, corner, load, re
     if (corner, load) in PHASE_MISSES:
         request.applymarker(miss(True, f"phase margin with W {load} at {corner} more than 5 degrees from ngspice"))
     point = (corner, 10e-6)
-    theirs = measured[point, tag(LOADS[load])]["pm_w"]
+    theirs = measured[point, buffer.values_of(LOADS[load])]["pm_w"]
     assert predicted(buffer_result, point)[f"pm_{load}"] == pytest.approx(theirs, abs=5)
 
 

@@ -1,13 +1,11 @@
 """Sizing the class-AB buffer at every corner from the gm/ID tables."""
 
 import math
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from hunt import bench, kit, netlist
-from hunt.gmid import build, table
+from hunt import kit
+from hunt.gmid import table
 from hunt.gmid import corners as corner_list
 from hunt.kit import HuntError
 from hunt.sizer import cdu
@@ -272,30 +270,10 @@ BENCHES = {"op": ("benches/buffer_op.cir", False), "voltage": ("benches/buffer_v
            "loop": ("benches/buffer_loop.cir", True), "step": ("benches/buffer_step.cir", False)}
 
 
-def measure(result, jobs, folder, generator, views=None):
-    """The buffer's own benches on RESULT's netlist, each job (point, bench, params), in parallel up to the cores.
+def values_of(extra):
+    return "-".join(f"{key}{value:g}" for key, value in extra.items()) or "plain"
 
-    Returns the printed figures by (point, tag), where the tag names the job's extra parameters or is "plain"."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if views is None:
-        views = {}
-        for probed in (False, True):
-            path = folder / f"buffer{'_probe' if probed else ''}.spice"
-            path.write_text(netlist.block_subckt(result.topology, result.devices, result.design.cc_um, generator,
-                                                 PROBED if probed else None))
-            views[probed] = path
 
-    def run(job):
-        (corner, ibias), name, extra = job
-        deck, probed = BENCHES[name]
-        tag = "-".join(f"{key}{value:g}" for key, value in extra.items()) or "plain"
-        where = folder / f"{corner}-{ibias * 1e6:g}uA-{name}-{tag}"
-        return (corner, ibias), tag, bench.run(deck, bench.corner_by_name(corner), [views[probed]], where,
-                                               params={"ibias": ibias, **extra})
-
-    found = {}
-    with ThreadPoolExecutor(max_workers=build.cores()) as pool:
-        for point, tag, printed in pool.map(run, jobs):
-            found.setdefault((point, tag), {}).update(printed)
-    return found
+def measure(result, jobs, folder, generator):
+    """The buffer's own benches on RESULT's netlist, as cdu.measure runs them; tags carry the parameters' values."""
+    return cdu.measure(result, jobs, folder, generator, BENCHES, PROBED, values_of)

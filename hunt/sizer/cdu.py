@@ -455,31 +455,38 @@ def points(corners):
     return [(corner.name, 10e-6) for corner in corners] + [("tt", 7e-6), ("tt", 14e-6)]
 
 
-def measure(result, jobs, folder, generator):
-    """The unit's own benches on RESULT's netlist, each job (point, bench, params), in parallel up to the cores.
+def names_of(extra):
+    return "-".join(extra) or "plain"
 
-    Returns the printed figures by (point, tag), where the tag names the job's extra parameters or is "plain"."""
+
+def measure(result, jobs, folder, generator, benches=None, probes=None, tag=names_of):
+    """A block's own benches on RESULT's netlist, each job (point, bench, params), in parallel up to the cores.
+
+    benches and probes default to the unit's. Returns the printed figures by (point, tag), where the tag names the
+    job's extra parameters or is "plain"."""
+    benches = benches or BENCHES
+    probes = probes or PROBED
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     views = {}
     for probed in (False, True):
-        path = folder / f"cdu{'_probe' if probed else ''}.spice"
+        path = folder / f"{result.topology.name}{'_probe' if probed else ''}.spice"
         path.write_text(netlist.block_subckt(result.topology, result.devices, result.design.cc_um, generator,
-                                             PROBED if probed else None))
+                                             probes if probed else None))
         views[probed] = path
 
     def run(job):
         (corner, ibias), name, extra = job
-        deck, probed = BENCHES[name]
-        tag = "-".join(extra) or "plain"
-        where = folder / f"{corner}-{ibias * 1e6:g}uA-{name}-{tag}"
-        return (corner, ibias), tag, bench.run(deck, bench.corner_by_name(corner), [views[probed]], where,
-                                               params={"ibias": ibias, **extra})
+        deck, probed = benches[name]
+        tag_of = tag(extra)
+        where = folder / f"{corner}-{ibias * 1e6:g}uA-{name}-{tag_of}"
+        return (corner, ibias), tag_of, bench.run(deck, bench.corner_by_name(corner), [views[probed]], where,
+                                                  params={"ibias": ibias, **extra})
 
     found = {}
     with ThreadPoolExecutor(max_workers=build.cores()) as pool:
-        for point, tag, figures in pool.map(run, jobs):
-            found.setdefault((point, tag), {}).update(figures)
+        for point, tag_of, figures in pool.map(run, jobs):
+            found.setdefault((point, tag_of), {}).update(figures)
     return found
 
 
