@@ -4,7 +4,6 @@ import math
 
 import numpy as np
 
-from hunt import kit
 from hunt.gmid import table
 from hunt.gmid import corners as corner_list
 from hunt.kit import HuntError
@@ -12,7 +11,7 @@ from hunt.sizer import cdu
 from hunt.sizer import design as designs
 from hunt.sizer import topology as topologies
 from hunt.sizer.cdu import Check, Result
-from hunt.sizer.circuit import Circuit, Transistor
+from hunt.sizer.circuit import Circuit
 
 SPOT = 1e4                                       # Hz, the rows' low frequency
 FREQUENCIES = np.logspace(4, 10, 361)
@@ -25,13 +24,7 @@ REPORT_CORNERS = ("tt",)                         # where the bias generator's ra
 
 # CIRCUIT AT ONE CORNER
 def circuit(devices, topology, tables, corner, ibias, cc_farad, z=0.0, w=None, sources=(), resistors=()):
-    transistors = []
-    for device in devices.values():
-        drain, gate, source, bulk = device.element.nodes
-        found = tables[corner.name][kit.device_type(device.element.model).name]
-        transistors.append(Transistor(device.name, drain, gate, source, bulk, found, device.l,
-                                      device.width_um / found.width_um))
-    capacitors = [(element.name, *element.nodes, cc_farad) for element in topology.elements if not element.is_transistor]
+    transistors, capacitors = cdu.elements_at(devices, topology, tables, corner, cc_farad)
     fixed = {"vdd": corner.vdd / 2, "vss": -corner.vdd / 2, "agnd": 0.0, "z": z}
     if w is not None:
         fixed["w"] = w
@@ -175,8 +168,7 @@ def _analyse(result, tables, corners):
     design = result.design
     budget = design.budget
     swing = design.swing
-    runs = [(corner, design.ibias) for corner in corners]
-    runs += [(corner, ibias) for ibias in design.report_ibias for corner in corners if corner.name in REPORT_CORNERS]
+    runs = cdu.runs_of(design, corners, REPORT_CORNERS)
     solved = {}
     for corner, ibias in runs:
         cc = result.cc_farad[corner.cap]

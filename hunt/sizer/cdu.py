@@ -161,7 +161,8 @@ def mim_farad(side_um, cap_level):
 
 
 # CIRCUIT AT ONE CORNER
-def circuit(devices, topology, tables, corner, ibias, cc_farad, held=("z",), inputs=None):
+def elements_at(devices, topology, tables, corner, cc_farad):
+    """The transistors on the corner's tables and the MiM capacitors of a sized block."""
     transistors = []
     for device in devices.values():
         drain, gate, source, bulk = device.element.nodes
@@ -169,6 +170,11 @@ def circuit(devices, topology, tables, corner, ibias, cc_farad, held=("z",), inp
         transistors.append(Transistor(device.name, drain, gate, source, bulk, found, device.l,
                                       device.width_um / found.width_um))
     capacitors = [(element.name, *element.nodes, cc_farad) for element in topology.elements if not element.is_transistor]
+    return transistors, capacitors
+
+
+def circuit(devices, topology, tables, corner, ibias, cc_farad, held=("z",), inputs=None):
+    transistors, capacitors = elements_at(devices, topology, tables, corner, cc_farad)
     fixed = {"vdd": corner.vdd / 2, "vss": -corner.vdd / 2, "agnd": 0.0}
     for node in held:
         fixed[node] = 0.0
@@ -342,11 +348,16 @@ def mirror_spreads(built, devices, tables, corner, coefficients, role):
     return spreads
 
 
+def runs_of(design, corners, reported):
+    """(corner, IBIAS) of every corner at the design's IBIAS, then the reported IBIAS at the REPORTED corners."""
+    runs = [(corner, design.ibias) for corner in corners]
+    return runs + [(corner, ibias) for ibias in design.report_ibias for corner in corners if corner.name in reported]
+
+
 def _analyse(result, tables, corners, coefficients, sink_role):
     design = result.design
     budget = design.budget
-    runs = [(corner, design.ibias) for corner in corners]
-    runs += [(corner, ibias) for ibias in design.report_ibias for corner in corners if corner.name in REPORT_CORNERS]
+    runs = runs_of(design, corners, REPORT_CORNERS)
     solved = {}
     for corner, ibias in runs:
         cc = result.cc_farad[corner.cap]
