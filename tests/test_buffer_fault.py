@@ -20,7 +20,7 @@ def test_the_undersized_m3_breaks_the_rw_deck(buffer_result, tmp_path):
     shutil.copytree("designs/buffer", copy / "designs" / "buffer")
     subprocess.run(["git", "apply", str(PATCH)], cwd=copy, check=True)
     patched = copy / "designs" / "buffer" / "buffer.toml"
-    assert "m3 = 1}" in patched.read_text()
+    assert "units = {m3 = 1}" in patched.read_text()
     limit = buffer_result.design.budget["rw"]
     assert rw_of("designs/buffer/buffer.toml", tmp_path / "intact") < limit
     assert rw_of(patched, tmp_path / "patched") > limit

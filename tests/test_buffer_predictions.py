@@ -44,7 +44,7 @@ def miss(condition, reason):
 @pytest.mark.parametrize("point", POINTS + REPORTED, ids=label)
 def test_beta_within_0p005(buffer_result, measured, point, request):
     if point == ("sf_cold", 10e-6):
-        request.applymarker(miss(True, "beta at sf_cold is 0.9901 in the sizer against 1.0007 in ngspice, where the "
+        request.applymarker(miss(True, "beta at sf_cold is 0.9992 in the sizer against 1.0098 in ngspice, where the "
                                  "floating pair is starved and the wells' junctions carry their bias"))
     assert predicted(buffer_result, point)["beta"] == pytest.approx(measured[point, "plain"]["beta"], abs=0.005)
 
@@ -66,9 +66,7 @@ def test_quiescent_and_supply_current_within_5_percent(buffer_result, measured, 
     assert mine["iq"] == pytest.approx(abs(theirs["iq"]), rel=0.05)
 
 
-# the sizer's loop is more stable than ngspice's by 5 to 10 degrees with W unloaded (designs/buffer/design.md)
-PHASE_MISSES = {("tt", "open"), ("ss_cold", "open"), ("ff_hot", "open"), ("ff_cold", "open"), ("sf_cold", "open"),
-                ("fs_cold", "open"), ("ss_cold", "load"), ("sf_cold", "load")}
+PHASE_MISSES = set()
 
 
 @pytest.mark.parametrize("load", LOADS)
@@ -86,7 +84,7 @@ def test_phase_margin_within_5_degrees(buffer_result, measured, corner, load, re
 def test_drive_error_within_10_mv(buffer_result, measured, corner, level, request):
     if (corner, level) == ("sf_cold", 0.112):
         request.applymarker(miss(True, "at sf_cold with Z at +112 mV the pfet stage's source MYP is in triode, "
-                                 "ngspice gives 20.6 and 32.6 mV against the sizer's 3.8 and 12.8 mV"))
+                                 "ngspice gives 18.2 and 34.1 mV against the sizer's 1.0 and 14.0 mV"))
     point = (corner, 10e-6)
     mine = cdu.analysis_at(buffer_result, point)["drive"]
     theirs = measured[point, drive_tag(buffer_result, point, level)]

@@ -100,11 +100,15 @@ def test_a_swing_level_leaves_the_open_item_key():
 
 # HAND CALCULATIONS AT TT
 def test_rw_from_the_open_output_resistance_and_the_loop_gain(buffer_result):
-    analysis = tt_figures(buffer_result)
-    devices = analysis["devices"]
-    open_loop = 1 / (devices["MPO"]["gds"] + devices["MNO"]["gds"])
-    hand = open_loop / (1 + analysis["figures"]["t0_open"])
-    assert analysis["figures"]["rout_w"] == pytest.approx(hand, rel=0.15)
+    # at DC, where the MiM capacitors leave the output open and the loop gain is whole
+    tables = cdu.load_tables(TT, "build/gmid")
+    built = buffer.circuit(buffer_result.devices, buffer_result.topology, tables, TT[0], 10e-6,
+                           buffer_result.cc_farad["nominal"])
+    built.solve()
+    loop = abs(buffer.loop_gain(built, frequencies=[1.0])[0])
+    open_loop = 1 / (built.points["MPO"].gds + built.points["MNO"].gds)
+    response, _ = built.ac([1.0], injections={"w": 1.0})
+    assert abs(response["w"][0]) == pytest.approx(open_loop / (1 + loop), rel=0.15)
 
 
 def test_beta_from_rw_and_the_load(buffer_result):
@@ -128,8 +132,8 @@ def test_unity_gain_frequency_from_the_input_gm_and_the_compensation(buffer_resu
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the two-pole model (the Miller pole at the input stages and the "
-                   "output pole split by the MiM capacitors) gives 84 degrees at tt with W unloaded, the sizer 35.5; "
-                   "the floating pair and the folded followers add poles that two poles do not hold")
+                   "output pole split by the MiM capacitors) gives 82.6 degrees at tt with W unloaded, the sizer 59.5; "
+                   "the folded followers' own loops add a pole near the crossing that two poles do not hold")
 def test_phase_margin_from_the_two_poles_and_the_compensation(buffer_result):
     analysis = tt_figures(buffer_result)
     devices = analysis["devices"]
@@ -156,3 +160,27 @@ def test_a_resistor_of_no_ohms_is_refused():
     from hunt.sizer.circuit import Circuit
     with pytest.raises(HuntError, match="a resistor is positive"):
         Circuit([], fixed={"top": 1.0}, resistors=[("short", "top", "mid", 0.0)])
+
+
+def test_a_device_turned_off_past_the_table_keeps_its_subthreshold_slope():
+    import numpy as np
+    from hunt.gmid import table
+    from hunt.sizer.circuit import Circuit, Transistor
+    found = table.load("tt", "nfet_01v8_lvt", "build/gmid")
+    device = Transistor("M", "d", "g", "s", "s", found, 1.0, 1.0)
+    off = Circuit([device], fixed={"top": 0.6, "g": -0.1, "s": 0.0}, resistors=[("load", "top", "d", 1e3)])
+    off.solve()
+    current = found.lookup("id", 1.0, 0.0, off.voltages["d"], 0.0)
+    slope = found.lookup("gm", 1.0, 0.0, off.voltages["d"], 0.0) / current
+    assert off.points["M"].id == pytest.approx(current * np.exp(-0.1 * slope), rel=0.03)
+    assert off.points["M"].id < current / 10
+
+
+def test_a_device_past_the_table_on_another_axis_is_still_refused():
+    from hunt.gmid import table
+    from hunt.sizer.circuit import Circuit, Transistor
+    found = table.load("tt", "nfet_01v8_lvt", "build/gmid")
+    device = Transistor("M", "d", "g", "s", "s", found, 1.0, 1.0)
+    high = Circuit([device], fixed={"d": 1.3, "g": 0.5, "s": 0.0})
+    with pytest.raises(HuntError, match="VDS = 1.300 V is outside"):
+        high.solve()

@@ -1,4 +1,4 @@
-* class-AB buffer: nfet and pfet DFVF input stages, Monticelli floating control, push-pull output
+* class-AB buffer: folded nfet and pfet DFVF input stages, a floating class-AB pair, push-pull output
 * Sizes are symbolic. {n_X} is the unit count of device X and {l_ROLE} the length of its role.
 * hunt netlist buffer writes each device as that many unit instances.
 .subckt buffer vdd vss agnd ibias z w
@@ -15,11 +15,10 @@ XMNB nb nb vss vss sky130_fd_pr__nfet_01v8_lvt l={l_bias} units={n_mnb}
 XMIXP xp nb vss vss sky130_fd_pr__nfet_01v8_lvt l={l_bias} units={n_mixp}
 XMNA b nb vss vss sky130_fd_pr__nfet_01v8_lvt l={l_bias} units={n_mna}
 XMWIP wp nb vss vss sky130_fd_pr__nfet_01v8_lvt l={l_bias} units={n_mwip}
-XMBPI vbp nb vss vss sky130_fd_pr__nfet_01v8_lvt l={l_bias} units={n_mbpi}
 
 * MAIN STAGE, folded nfet DFVF in the well wn
 XM1 x w y wn sky130_fd_pr__nfet_01v8_lvt l={l_input_n} units={n_m1}
-XM3 a z y wn sky130_fd_pr__nfet_01v8_lvt l={l_input_n} units={n_m3}
+XM3 a z y wn sky130_fd_pr__nfet_01v8_lvt l={l_input_z} units={n_m3}
 XM2 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt l={l_feedback_p} units={n_m2}
 XMY y nb vss vss sky130_fd_pr__nfet_01v8_lvt l={l_bias} units={n_my}
 
@@ -36,11 +35,14 @@ XMYP yp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt l={l_source} units={n_myp}
 * well of the complementary stage: one diode drop below YP
 XMWDP wp wp yp yp sky130_fd_pr__pfet_01v8_lvt l={l_well_p} units={n_mwdp}
 
-* CLASS-AB CONTROL, floating pair between A and B
-XMCP b vbp a a sky130_fd_pr__pfet_01v8_lvt l={l_control_p} units={n_mcp}
+* CLASS-AB CONTROL, a floating pair between A and B biased by translinear stacks
+* The pfet loop runs far below the nfet loop, so the nfet loop sets the quiescent current. MCP conducts
+* once A rises, which lets the pull-down sink where the pfet stage has no headroom.
 XMCN a vbn b b sky130_fd_pr__nfet_01v8_lvt l={l_control_n} units={n_mcn}
+XMCP b vbp a a sky130_fd_pr__pfet_01v8_lvt l={l_control_p} units={n_mcp}
 XMBP1 bp_mid bp_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt l={l_output_p} units={n_mbp1}
-XMBP2 vbp vbp bp_mid bp_mid sky130_fd_pr__pfet_01v8_lvt l={l_control_p} units={n_mcp}
+XMBP2 vbp vbp bp_mid bp_mid sky130_fd_pr__pfet_01v8_lvt l={l_control_p} units={n_mbp2}
+XMBPI vbp nb vss vss sky130_fd_pr__nfet_01v8_lvt l={l_bias} units={n_mbpi}
 XMBN1 bn_mid bn_mid vss vss sky130_fd_pr__nfet_01v8_lvt l={l_output_n} units={n_mbn1}
 XMBN2 vbn vbn bn_mid bn_mid sky130_fd_pr__nfet_01v8_lvt l={l_control_n} units={n_mcn}
 

@@ -19,6 +19,7 @@ PROBED = {"M1": ("w", "wf"), "M1P": ("w", "wf")}   # the loop is broken at the g
 OUTPUTS = ("MPO", "MNO")
 WELLS = {"wn": ("y", 1.0), "wp": ("yp", -1.0)}    # well node: (source node it biases, sign of a forward bias)
 SENSE_STEP = 1e-3                                # V, W moved either side of Z for the loop's sign
+F0 = 1.061e6                                     # Hz, the all-pass centre
 REPORT_CORNERS = ("tt",)                         # where the bias generator's range is reported
 
 
@@ -112,6 +113,16 @@ def figures(built, budget):
     result["bw_v"] = cdu._crossing(FREQUENCIES, np.abs(transfer) / abs(transfer[0]), 1 / math.sqrt(2))
     response, _ = built.ac([SPOT], injections={"w": 1.0})
     result["rout_w"] = float(abs(response["w"][0]))
+
+    # The voltage path's phase at the all-pass centre with R2 and C2 at W. The lag that W's impedance puts on C2
+    # is inside it, at f0, where that impedance is mostly inductive and well above Rw at 10 kHz.
+    _, resistors, capacitors, release = loads(budget)[2]
+    response, _ = built.ac([F0], probes=[("z", "agnd", 1.0)], release=("z", *release), resistors=resistors,
+                           capacitors=capacitors)
+    result["phase_v"] = float(np.degrees(np.angle(response["w"][0])))
+    response, _ = built.ac([F0], injections={"w": 1.0})
+    result["zw_f0_real"] = float(response["w"][0].real)
+    result["zw_f0_imag"] = float(response["w"][0].imag)
     for name, resistors, capacitors, release in loads(budget):
         gain = loop_gain(built, resistors, capacitors, release)
         crossing, margin = phase_margin(FREQUENCIES, gain)
@@ -212,6 +223,7 @@ def _analyse(result, tables, corners):
         check("follow", found["follow"], budget["follow"], budget["follow"] - abs(found["follow"]))
         check("beta", found["beta"], budget["beta"], found["beta"] - budget["beta"])
         check("rout_w", found["rout_w"], budget["rw"], budget["rw"] - found["rout_w"])
+        check("phase_v", found["phase_v"], budget["phase_v"], budget["phase_v"] - abs(found["phase_v"]))
         check("supply_current", found["supply_current"], budget["supply_current"],
               budget["supply_current"] - found["supply_current"])
         for name, *_ in loads(budget):
@@ -232,8 +244,14 @@ def _analyse(result, tables, corners):
         amps = budget["drive_ratio"] * found["iq"]
         for level in (-swing, 0.0, swing):
             for way, source in (("source", ("w", "agnd", amps)), ("sink", ("agnd", "w", amps))):
-                error = solved_at(level, [source]).voltages["w"] - level
                 label = f"drive {way} {level * 1e3:+.0f} mV"
+                try:
+                    error = solved_at(level, [source]).voltages["w"] - level
+                except HuntError as failure:
+                    # a drive the tables cannot hold is a miss by the whole budget, never a pass
+                    analysis["drive"][label] = str(failure)
+                    check(label, math.nan, budget["drive_error"], -budget["drive_error"])
+                    continue
                 analysis["drive"][label] = error
                 check(label, error, budget["drive_error"], budget["drive_error"] - abs(error))
         result.analyses.append(analysis)

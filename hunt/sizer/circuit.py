@@ -93,7 +93,7 @@ class Circuit:
             for node, value in guess.items():
                 if node in self.free_index:
                     voltages[self.index[node]] = value
-        free = np.array([self.index[node] for node in self.free])
+        free = np.array([self.index[node] for node in self.free], dtype=int)
         steps = GMIN_STEPS
         if guess and self._newton(voltages, free, GMIN_STEPS[-1], MAX_STEP):
             steps = ()
@@ -109,6 +109,8 @@ class Circuit:
         return self.voltages
 
     def _newton(self, voltages, free, gmin, limit):
+        if not len(free):
+            return True
         start = voltages.copy()
         for _ in range(ITERATIONS):
             currents, jacobian = self._kcl(voltages)
@@ -205,6 +207,11 @@ class Circuit:
                 transistor, drain, source = rows[position]
                 current = values[row, 0]
                 gm, gds, slope_vsb = (values[row, 1:] - current) / STEP
+                below = self._biases(transistor, drain, source, voltages)[0] - axes["vgs"][0]
+                if below < 0 and current > 0:
+                    # a device turned off past the table's VGS = 0 keeps the subthreshold slope it has there
+                    factor = np.exp(below * gm / current)
+                    current, gm, gds, slope_vsb = (factor * value for value in (current, gm, gds, slope_vsb))
                 results[position] = (transistor, drain, source,
                                      tuple(transistor.scale * value for value in (current, gm, gds, -slope_vsb)))
         return results
@@ -214,13 +221,18 @@ class Circuit:
         for transistor, drain, source in self._terminals(voltages):
             vgs, vds, vsb = self._biases(transistor, drain, source, voltages)
             table = transistor.table
-            for axis, value in (("vgs", vgs), ("vds", vds), ("vsb", vsb)):
+            off = min(vgs - table.axes["vgs"][0], 0.0)
+            for axis, value in (("vgs", vgs - off), ("vds", vds), ("vsb", vsb)):
                 low, high = table.axes[axis][0], table.axes[axis][-1]
                 if not low - 1e-9 <= value <= high + 1e-9:
                     raise HuntError(f"{transistor.name} at {table.corner}: {axis.upper()} = {value:.3f} V is outside the "
                                     f"table ({low:g} to {high:g} V)")
-            value = {name: transistor.scale * table.lookup(name, transistor.l, vgs, vds, vsb)
+            value = {name: transistor.scale * table.lookup(name, transistor.l, vgs - off, vds, vsb)
                      for name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")}
+            if off < 0 and value["id"] > 0:
+                factor = np.exp(off * value["gm"] / value["id"])
+                for name in ("id", "gm", "gds", "gmb"):
+                    value[name] *= factor
             junction = max(value["cdd"] - value["cgd"], 0.0)
             points[transistor.name] = Point(transistor.name, drain, source, vgs, vds, vsb, value["id"], value["gm"],
                                             value["gds"], value["gmb"], value["cgs"], value["cgd"],

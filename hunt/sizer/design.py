@@ -17,7 +17,7 @@ BUDGETS = {
     "cdu": {"alpha_low", "alpha_high", "matched_drains_mv", "saturation_margin", "loop_gain", "bandwidth", "rin",
             "rz", "cz", "vin_offset", "agnd_current", "replica_fraction", "phase_margin"},
     "buffer": {"saturation_margin", "follow", "beta", "load", "rw", "quiescent_spread", "drive_ratio", "drive_error",
-               "phase_margin", "series_r", "series_c", "forward_bias", "supply_current"},
+               "phase_margin", "series_r", "series_c", "forward_bias", "supply_current", "phase_v"},
 }
 
 
