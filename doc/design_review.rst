@@ -329,9 +329,12 @@ Review of the class-AB buffer change
        sources, which tracks the corner, and the follower loops are folded so
        that M2 does not stack under M1. The sizer checks every device with
        Z = W at -112, 0 and +112 mV and refuses a well over 0.6 V.
-     - ``hunt size buffer``. The window still misses at fs_cold and sf_cold at
-       the swing's ends (pending rows hunt:size:buffer:saturation_M1, _M1P,
-       _MY, _MYP), as designs/buffer/design.md shows.
+     - ``hunt size buffer``, whose tables now carry the wells' junction
+       currents (``test_well_forward_bias_within_10_mv`` and
+       ``test_well_junction_current_within_10_percent_or_1_na`` at seven
+       corners). The window still misses at fs_cold and sf_cold at the
+       swing's ends (pending rows hunt:size:buffer:saturation_M1, _M1P, _MY,
+       _MYP, _MIX, _MIXP), as designs/buffer/design.md shows.
    * - D2
      - The pull-down's sense was stated two ways.
      - The pfet stage's M3P drains into B, the pull-down's gate, and rises
@@ -344,7 +347,7 @@ Review of the class-AB buffer change
        current spread from 36 to 95 uA.
      - A floating class-AB pair sets the quiescent current, its nfet loop
        dominant and its pfet loop weak.
-     - The sizer's quiescent spread at every corner: -39% at ss_cold, +33% at
+     - The sizer's quiescent spread at every corner: -40% at ss_cold, +34% at
        ff_hot (pending row hunt:size:buffer:quiescent_spread). The whole
        budget comes with the whole CDBA.
    * - D4

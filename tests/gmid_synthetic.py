@@ -13,7 +13,8 @@ def values(scale=1.0):
     l, vsb, vds, vgs = np.meshgrid(AXES["l"], AXES["vsb"], AXES["vds"], AXES["vgs"], indexing="ij")
     current = scale * 1e-6 * np.exp(5 * vgs - 2 * vsb) * np.minimum(vds / 0.3, 1.0) / l
     return {"id": current, "gm": 5 * current, "gds": 0.01 * current + 1e-9, "gmb": current, "vth": 0.4 + 0.1 * vsb,
-            "cgg": 1e-15 * l, "cgs": 0.7e-15 * l, "cgd": 0.1e-15 + 0 * l, "cdd": 0.2e-15 + 0 * l}
+            "cgg": 1e-15 * l, "cgs": 0.7e-15 * l, "cgd": 0.1e-15 + 0 * l, "cdd": 0.2e-15 + 0 * l,
+            "ibs": 1e-15 * np.exp(-20 * vsb) + 0 * l, "ibd": 1e-15 * np.exp(-20 * (vsb + vds)) + 0 * l}
 
 
 def write(root, corner, device="nfet_01v8_lvt", scale=1.0, meta=None, drop=()):

@@ -8,7 +8,6 @@ POINTS = [(name, 10e-6) for name in CORNERS]
 REPORTED = [("tt", 7e-6), ("tt", 14e-6)]
 LOADS = {"open": {}, "load": {"rl": 10e3}, "series": {"rs": 6e3, "cs": 25e-12}}
 LEVELS = (-0.112, 0.0, 0.112)
-COLD = ("ss_cold", "ff_cold", "sf_cold", "fs_cold")
 
 
 def label(point):
@@ -37,15 +36,8 @@ def measured(buffer_result, tmp_path_factory):
     return buffer.measure(buffer_result, jobs, tmp_path_factory.mktemp("buffer_benches"), "test")
 
 
-def miss(condition, reason):
-    return pytest.mark.xfail(condition=condition, strict=False, reason=f"listed miss: {reason}")
-
-
 @pytest.mark.parametrize("point", POINTS + REPORTED, ids=label)
-def test_beta_within_0p005(buffer_result, measured, point, request):
-    if point == ("sf_cold", 10e-6):
-        request.applymarker(miss(True, "beta at sf_cold is 0.9992 in the sizer against 1.0098 in ngspice, where the "
-                                 "floating pair is starved and the wells' junctions carry their bias"))
+def test_beta_within_0p005(buffer_result, measured, point):
     assert predicted(buffer_result, point)["beta"] == pytest.approx(measured[point, "plain"]["beta"], abs=0.005)
 
 
@@ -66,14 +58,9 @@ def test_quiescent_and_supply_current_within_5_percent(buffer_result, measured, 
     assert mine["iq"] == pytest.approx(abs(theirs["iq"]), rel=0.05)
 
 
-PHASE_MISSES = set()
-
-
 @pytest.mark.parametrize("load", LOADS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_phase_margin_within_5_degrees(buffer_result, measured, corner, load, request):
-    if (corner, load) in PHASE_MISSES:
-        request.applymarker(miss(True, f"phase margin with W {load} at {corner} more than 5 degrees from ngspice"))
+def test_phase_margin_within_5_degrees(buffer_result, measured, corner, load):
     point = (corner, 10e-6)
     theirs = measured[point, buffer.values_of(LOADS[load])]["pm_w"]
     assert predicted(buffer_result, point)[f"pm_{load}"] == pytest.approx(theirs, abs=5)
@@ -81,10 +68,7 @@ def test_phase_margin_within_5_degrees(buffer_result, measured, corner, load, re
 
 @pytest.mark.parametrize("level", LEVELS, ids=lambda level: f"{level * 1e3:+.0f}mV")
 @pytest.mark.parametrize("corner", CORNERS)
-def test_drive_error_within_10_mv(buffer_result, measured, corner, level, request):
-    if (corner, level) == ("sf_cold", 0.112):
-        request.applymarker(miss(True, "at sf_cold with Z at +112 mV the pfet stage's source MYP is in triode, "
-                                 "ngspice gives 18.2 and 34.1 mV against the sizer's 1.0 and 14.0 mV"))
+def test_drive_error_within_10_mv(buffer_result, measured, corner, level):
     point = (corner, 10e-6)
     mine = cdu.analysis_at(buffer_result, point)["drive"]
     theirs = measured[point, drive_tag(buffer_result, point, level)]
@@ -98,14 +82,19 @@ def test_w_follows_z_within_5_mv(measured, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_well_forward_bias_within_20_mv(buffer_result, measured, corner, request):
-    if corner in COLD:
-        request.applymarker(miss(True, "the tables hold no junction current, and at the cold corners the junctions "
-                                 "of the input devices take the well's bias current (hunt:case:buffer_well_junction)"))
+def test_well_forward_bias_within_10_mv(buffer_result, measured, corner):
     point = (corner, 10e-6)
     for well in ("wn", "wp"):
         theirs = measured[point, "plain"][f"forward_{well}"]
-        assert predicted(buffer_result, point)[f"forward_{well}"] == pytest.approx(theirs, abs=0.02), well
+        assert predicted(buffer_result, point)[f"forward_{well}"] == pytest.approx(theirs, abs=0.01), well
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_well_junction_current_within_10_percent_or_1_na(buffer_result, measured, corner):
+    point = (corner, 10e-6)
+    mine = predicted(buffer_result, point)
+    assert mine["junction_wn"] + mine["junction_wp"] == pytest.approx(
+        measured[point, "plain"]["buffer_well_current"], rel=0.1, abs=1e-9)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -26,7 +26,7 @@ def test_refuses_a_bad_design_file(cases, case, says):
 
 
 def test_refuses_a_well_forward_bias_just_over_its_limit(cases):
-    with pytest.raises(HuntError, match=r"well wn forward biases its sources by 0\.42\d V, over the 0\.42 V"):
+    with pytest.raises(HuntError, match=r"well wn forward biases its sources by 0\.420 V, over the 0\.419 V"):
         buffer.size(cases / "buffer_forward_low.toml", corners=TT)
 
 

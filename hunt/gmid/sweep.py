@@ -13,9 +13,9 @@ from hunt.gmid import raw, spice
 from hunt.kit import HuntError
 
 DECK = Path(__file__).parent / "decks" / "sweep.cir"
-FORMAT = 1
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd")
-SAVED = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd")
+FORMAT = 2
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd", "ibs", "ibd")
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd", "ibs", "ibd")
 FINGERS = 2                      # as the netlister writes a unit
 
 
@@ -105,6 +105,8 @@ def assemble(plots, device, grid):
         "cgs": -saved["cgs"] + saved["cgso"],
         "cgd": -saved["cgd"] + saved["cgdo"],
         "cdd": saved["cdd"] + saved["cgdo"] + saved["capbd"],
+        "ibs": saved["ibs"],            # junction currents, positive when forward biased for both devices
+        "ibd": saved["ibd"],
     }
     return {name: tables[name].astype(np.float32) for name in QUANTITIES}
 

@@ -15,7 +15,7 @@ from hunt.kit import HuntError
 
 ROOT = Path("build/gmid")
 AXES = ("l", "vsb", "vds", "vgs")
-LOGARITHMIC = ("id", "gm", "gds", "gmb")     # near exponential in VGS, VSB and L
+LOGARITHMIC = ("id", "gm", "gds", "gmb", "ibs", "ibd")     # near exponential in VGS, VSB and L
 BISECTIONS = 40
 
 

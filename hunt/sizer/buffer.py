@@ -138,7 +138,14 @@ def operating(built, design):
              "iq": built.points["MPO"].id, "iq_n": built.points["MNO"].id}
     for well, bias in forward_biases(voltages).items():
         found[f"forward_{well}"] = bias
+        found[f"junction_{well}"] = junction_current(built, well)
     return found
+
+
+def junction_current(built, well):
+    """Forward current of every junction in WELL, in amperes."""
+    bulks = {transistor.name: transistor.bulk for transistor in built.transistors}
+    return sum(point.ibs + point.ibd for name, point in built.points.items() if bulks[name] == well)
 
 
 def saturation(built, result, budget):

@@ -48,6 +48,10 @@ class Point:
     cgb: float
     cdb: float
     csb: float
+    ibs: float = 0.0    # junction currents, positive when forward biased
+    ibd: float = 0.0
+    gbs: float = 0.0    # their conductances, bulk to source and bulk to drain
+    gbd: float = 0.0
 
     @property
     def gm_id(self):
@@ -150,7 +154,7 @@ class Circuit:
         size = len(self.nodes)
         currents = np.zeros(size)
         jacobian = np.zeros((size, size))
-        for transistor, drain, source, figures in self._evaluate(voltages):
+        for transistor, drain, source, figures, junctions in self._evaluate(voltages):
             current, gm, gds, gmb = figures
             d, g, s, b = (self.index[node] for node in (drain, transistor.gate, source, transistor.bulk))
             flow = transistor.sign * current
@@ -161,6 +165,17 @@ class Circuit:
                 jacobian[row, d] += direction * gds
                 jacobian[row, s] += direction * (-gm - gds - gmb)
                 jacobian[row, b] += direction * gmb
+
+            # each junction's forward current leaves the bulk of an nfet and enters the bulk of a pfet
+            for terminal, (value, slope_gs, slope_ds, slope_sb) in zip((s, d), junctions):
+                flow = transistor.sign * value
+                currents[b] += flow
+                currents[terminal] -= flow
+                for row, direction in ((b, 1.0), (terminal, -1.0)):
+                    jacobian[row, g] += direction * slope_gs
+                    jacobian[row, d] += direction * slope_ds
+                    jacobian[row, s] += direction * (-slope_gs - slope_ds + slope_sb)
+                    jacobian[row, b] += direction * -slope_sb
         for plus, minus, amps in self.sources:
             currents[self.index[plus]] += amps
             currents[self.index[minus]] -= amps
@@ -203,8 +218,12 @@ class Circuit:
                 shifted[:, column, column] += STEP
             flat = shifted.reshape(-1, 4)
             values = table.lookup("id", flat[:, 0], flat[:, 1], flat[:, 2], flat[:, 3]).reshape(-1, 4)
+            junctions = [table.lookup(name, flat[:, 0], flat[:, 1], flat[:, 2], flat[:, 3]).reshape(-1, 4)
+                         for name in ("ibs", "ibd")]
             for row, position in enumerate(positions):
                 transistor, drain, source = rows[position]
+                scaled = [tuple(transistor.scale * value for value in
+                                (found[row, 0], *((found[row, 1:] - found[row, 0]) / STEP))) for found in junctions]
                 current = values[row, 0]
                 gm, gds, slope_vsb = (values[row, 1:] - current) / STEP
                 below = self._biases(transistor, drain, source, voltages)[0] - axes["vgs"][0]
@@ -213,7 +232,7 @@ class Circuit:
                     factor = np.exp(below * gm / current)
                     current, gm, gds, slope_vsb = (factor * value for value in (current, gm, gds, slope_vsb))
                 results[position] = (transistor, drain, source,
-                                     tuple(transistor.scale * value for value in (current, gm, gds, -slope_vsb)))
+                                     tuple(transistor.scale * value for value in (current, gm, gds, -slope_vsb)), scaled)
         return results
 
     def _points(self, voltages):
@@ -228,7 +247,12 @@ class Circuit:
                     raise HuntError(f"{transistor.name} at {table.corner}: {axis.upper()} = {value:.3f} V is outside the "
                                     f"table ({low:g} to {high:g} V)")
             value = {name: transistor.scale * table.lookup(name, transistor.l, vgs - off, vds, vsb)
-                     for name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")}
+                     for name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "ibs", "ibd")}
+            clipped = min(vsb, table.axes["vsb"][-1] - STEP)
+            for name in ("ibs", "ibd"):
+                shifted = transistor.scale * table.lookup(name, transistor.l, vgs - off, vds, clipped + STEP)
+                value[f"slope_{name}"] = (shifted - transistor.scale * table.lookup(name, transistor.l, vgs - off, vds,
+                                                                                    clipped)) / STEP
             if off < 0 and value["id"] > 0:
                 factor = np.exp(off * value["gm"] / value["id"])
                 for name in ("id", "gm", "gds", "gmb"):
@@ -236,7 +260,9 @@ class Circuit:
             junction = max(value["cdd"] - value["cgd"], 0.0)
             points[transistor.name] = Point(transistor.name, drain, source, vgs, vds, vsb, value["id"], value["gm"],
                                             value["gds"], value["gmb"], value["cgs"], value["cgd"],
-                                            max(value["cgg"] - value["cgs"] - value["cgd"], 0.0), junction, junction)
+                                            max(value["cgg"] - value["cgs"] - value["cgd"], 0.0), junction, junction,
+                                            value["ibs"], value["ibd"], max(-value["slope_ibs"], 0.0),
+                                            max(-value["slope_ibd"], 0.0))
         return points
 
     # SMALL SIGNAL
@@ -277,6 +303,8 @@ class Circuit:
             for first, second, value in ((g, s, point.cgs), (g, d, point.cgd), (g, b, point.cgb), (d, b, point.cdb),
                                          (s, b, point.csb)):
                 _stamp(capacitance, first, second, value)
+            _stamp(conductance, b, s, point.gbs)
+            _stamp(conductance, b, d, point.gbd)
         for _, first, second, value in (*self.capacitors, *capacitors):
             _stamp(capacitance, index.get(first), index.get(second), value)
         for _, first, second, ohms in (*self.resistors, *resistors):

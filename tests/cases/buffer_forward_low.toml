@@ -89,6 +89,6 @@ drive_error = 0.1              # V, W from Z while it does
 phase_margin = 45.0
 series_r = 6e3                 # the all-pass load, R2 and C2 in series
 series_c = 25e-12
-forward_bias = 0.42            # V, just under the 0.425 V the main stage's well takes at tt
+forward_bias = 0.419           # V, just under the 0.4196 V the main stage's well takes at tt
 supply_current = 70e-6
 phase_v = 1.0                  # degrees, Vw/Vz at the all-pass centre with the lag of Rw on C2

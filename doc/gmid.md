@@ -16,7 +16,8 @@ Each table comes from one ngspice process, on one thread, that holds one instanc
 - Devices: `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`, each instance written as the netlister writes a unit (`w=4 nf=2`, two fingers of `kit.UNIT_FINGER_W_UM` = 2 um).
 - Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, the section of the corner's process, which is the library that signoff simulates with. The kit's spinit (`ngbehavior=hsa`) is copied into each run folder, so the models are binned by finger width.
 - Voltages are source-referred magnitudes. For the pfet, VGS is VSG, VDS is VSD and VSB is VBS, so a positive VSB is reverse bias for both devices and a negative one forward bias.
-- Stored per point: id (the channel current, without junction currents), gm, gds, gmb, vth, and the capacitances cgg = cgg + cgso + cgdo + cgbo, cgs = -cgs + cgso, cgd = -cgd + cgdo and cdd = cdd + cgdo + capbd from ngspice's BSIM4 operating-point values. ngspice gives a pfet's id and vth as magnitudes already.
+- Stored per point: id (the channel current, without junction currents), gm, gds, gmb, vth, the capacitances cgg = cgg + cgso + cgdo + cgbo, cgs = -cgs + cgso, cgd = -cgd + cgdo and cdd = cdd + cgdo + capbd, and the junction currents ibs and ibd, from ngspice's BSIM4 operating-point values. ngspice gives a pfet's id and vth as magnitudes already, and both junction currents as positive when forward biased. The sizer's operating point carries the junction currents, so a forward-biased well loads whatever feeds it.
+- The VSB axis reaches -0.6 V because the buffer's wells may forward bias their sources by up to 0.6 V. Below VGS = 0 the sizer's operating point continues a device's current with its subthreshold slope at 0 V, so that a device turned off while W drives a load can be solved. Every other point outside the tables is refused.
 - A failed run stops the build: an ngspice error, a missing vector, a value that is not a number, a sweep off the grid, or a device that does not conduct at the strongest bias. The tables of the last good build are kept, and nothing is written in place of a failed value.
 
 The length axis is denser at the short end and just below the top of each model bin (0.5, 1, 1.5 for the pfet, 2, 4 um), because the continuous models bend there. With linear interpolation in log L, the 38 lengths keep id and gm within 0.75% and vth within 1.5 mV of ngspice along L at six biases at every corner (`make accuracy`, second table).
@@ -34,7 +35,7 @@ table.worst(tables, "id", "min", l=2.0, vgs=0.6, vds=0.6, vsb=0.0)   # (corner, 
 
 `hunt lookup CORNER DEVICE QUANTITY... --l L --vgs V --vds V --vsb V` (or `--gm-id` in place of `--vgs`) does the same from the shell. A quantity is any stored one, `w`, `ft` = gm / (2 pi cgg), or a ratio such as `gm/id`, `id/w` (A per um of width) or `gm/gds`.
 
-id, gm, gds and gmb are interpolated as logarithms along VGS, VSB and L, because they are near exponential in weak inversion, and linearly along VDS, where they fall to zero at VDS = 0. vth and the capacitances are interpolated linearly. A point outside the table in any axis is refused with the axis and the range, never extrapolated. A gm/ID lookup solves for VGS on the branch above the peak gm/ID of that length and bias, and refuses a gm/ID that the branch does not reach.
+id, gm, gds, gmb and the junction currents are interpolated as logarithms along VGS, VSB and L where they are positive, because they are near exponential in weak inversion and in forward bias, and linearly along VDS, where they fall to zero at VDS = 0. vth and the capacitances are interpolated linearly. A point outside the table in any axis is refused with the axis and the range, never extrapolated. A gm/ID lookup solves for VGS on the branch above the peak gm/ID of that length and bias, and refuses a gm/ID that the branch does not reach.
 
 The lookup is refused for a missing or garbled table, a table that holds another corner or device than its folder says, an unknown corner, a kit other than sky130A and an unknown quantity.
 

@@ -38,7 +38,7 @@ Each input stage sits in a well of its own (an isolated p-well for the nfets, an
 
 This departs from the plan's replica servo. A servo needs a reference for its replica's node Y that does not move with the threshold, and the block has none but IBIAS and AGND. Threshold-referenced targets left the servo at its rail at fs_cold, above 0.6 V of forward bias. The diode bounds the forward bias by construction, and the sizer refuses any design whose well exceeds 0.6 V at any corner.
 
-The gm/ID tables now run VSB from -0.6 V so that the sizer can place the input devices at the limit. They hold no junction current. At the four cold corners ngspice puts 0.50 to 0.95 uA of the wells' 1 uA feed through the source and drain junctions of M1, M3, M1P and M3P, and the wells sit at 0.38 to 0.40 V, 0.07 to 0.15 V under the sizer's figure (test_well_forward_bias_within_20_mv, listed miss; open item hunt:case:buffer_well_junction). At tt the junctions take 68 nA and at the hot corners 2 to 6 nA. The measured forward bias is 0.09 to 0.42 V at every corner, under the limit.
+The gm/ID tables now run VSB from -0.6 V so that the sizer can place the input devices at the limit, and they hold the junction currents, which the sizer's operating point carries. At the four cold corners the junctions of M1 and M3 take 0.44 to 0.50 uA of their well's 0.5 uA feed, and at ss_cold and sf_cold those of M1P and M3P take 0.46 to 0.51 uA of theirs. These wells settle at 0.375 to 0.40 V. At tt they take 68 nA and at the hot corners 2 to 6 nA. The first sizing left the junctions out and put the cold wells 0.07 to 0.15 V too high. The sizer's forward bias now agrees with ngspice within 2 mV and its junction current within 10% at every corner, and the forward bias is 0.09 to 0.42 V, under the limit.
 
 ## Sizes
 
@@ -50,25 +50,27 @@ Families take their currents as shares of IBIAS from the pfet line (MPB) and the
 
 | corner | beta (10 kohm) | Rw (ohm) | bw Vw/Vz (MHz) | Iq (uA) | pm open | pm 10 kohm | pm 25 pF + 6 kohm | forward bias wn, wp (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.9976 / 0.9976 | 53 / 53 | 15.1 / 16.4 | 18.9 / 18.9 | 59.5 / 58.0 | 69.7 / 68.3 | 71.5 / 70.2 | 0.425 / 0.420, 0.274 / 0.274 |
-| ss_cold | 0.9977 / 1.0001 | 72 / 69 | 16.2 / 18.4 | 11.5 / 11.5 | 50.7 / 47.5 | 65.5 / 62.8 | 68.3 / 65.9 | 0.508 / 0.377, 0.499 / 0.396 |
-| ss_hot | 0.9975 / 0.9974 | 63 / 63 | 11.3 / 12.1 | 18.9 / 18.9 | 61.8 / 60.4 | 71.8 / 70.5 | 72.4 / 71.2 | 0.402 / 0.401, 0.252 / 0.252 |
+| tt | 0.9976 / 0.9976 | 53 / 53 | 15.2 / 16.4 | 18.8 / 18.9 | 59.5 / 58.0 | 69.7 / 68.3 | 71.5 / 70.2 | 0.420 / 0.420, 0.274 / 0.274 |
+| ss_cold | 1.0001 / 1.0001 | 69 / 69 | 17.0 / 18.4 | 11.4 / 11.5 | 48.7 / 47.5 | 63.9 / 62.8 | 67.0 / 65.9 | 0.377 / 0.377, 0.396 / 0.396 |
+| ss_hot | 0.9975 / 0.9974 | 63 / 63 | 11.3 / 12.1 | 18.9 / 18.9 | 61.8 / 60.4 | 71.8 / 70.5 | 72.4 / 71.2 | 0.401 / 0.401, 0.252 / 0.252 |
 | ff_hot | 0.9928 / 0.9930 | 107 / 106 | 14.3 / 15.5 | 25.1 / 25.1 | 63.5 / 61.7 | 72.7 / 71.0 | 74.2 / 72.7 | 0.352 / 0.352, 0.088 / 0.088 |
-| ff_cold | 0.9978 / 0.9979 | 45 / 44 | 21.0 / 23.4 | 18.2 / 18.2 | 55.9 / 53.7 | 66.6 / 64.7 | 69.4 / 67.7 | 0.458 / 0.376, 0.321 / 0.319 |
-| sf_cold | 0.9992 / 1.0098 | 72 / 70 | 18.0 / 19.6 | 12.0 / 12.0 | 49.8 / 46.7 | 65.0 / 62.4 | 68.4 / 65.9 | 0.447 / 0.375, 0.552 / 0.399 |
-| fs_cold | 0.9991 / 0.9994 | 61 / 59 | 18.0 / 20.4 | 14.6 / 14.6 | 53.4 / 50.4 | 65.8 / 63.1 | 68.6 / 66.2 | 0.519 / 0.378, 0.263 / 0.263 |
+| ff_cold | 0.9979 / 0.9979 | 44 / 44 | 21.5 / 23.4 | 18.2 / 18.2 | 55.4 / 53.7 | 66.1 / 64.7 | 69.1 / 67.7 | 0.376 / 0.376, 0.319 / 0.319 |
+| sf_cold | 1.0108 / 1.0098 | 72 / 70 | 18.0 / 19.6 | 11.8 / 12.0 | 48.1 / 46.7 | 63.7 / 62.4 | 67.1 / 65.9 | 0.375 / 0.375, 0.399 / 0.399 |
+| fs_cold | 0.9995 / 0.9994 | 59 / 59 | 18.9 / 20.4 | 14.6 / 14.6 | 51.7 / 50.4 | 64.3 / 63.1 | 67.3 / 66.2 | 0.378 / 0.378, 0.263 / 0.263 |
 
-The supply current is 45.8 to 63.2 uA in the sizer (IBIAS included), held within 5% by the benches. At tt with IBIAS 7 and 14 uA the sizer gives Iq 13.7 and 25.4 uA, a supply current of 39.5 and 76.4 uA, Rw 72 and 39 ohm and an unloaded margin of 61 and 58 degrees.
+beta exceeds 1 at ss_cold and sf_cold, in the sizer and in ngspice alike. The sizer gave 0.9977 and 0.9992 there before its tables held the junction currents.
 
-W follows Z within 1.3 mV at every corner in ngspice. Sourcing and sinking four times Iq with Z at -112, 0 and +112 mV, W stays within 15.5 mV of Z at every corner but sf_cold with +112 mV, where ngspice gives 18.2 mV (sourcing) and 34.1 mV (sinking) against the sizer's 1.0 and 14.0 mV. All are inside the 100 mV of w_drive. A 50 mV step at Z with 25 pF in series with 6 kohm at W overshoots by 2 to 10% and does not ring below its final value at any corner. The margin with W unloaded is the tightest, 46.7 degrees at sf_cold.
+The supply current is 45.1 to 63.2 uA in the sizer (IBIAS included), held within 5% by the benches. At tt with IBIAS 7 and 14 uA the sizer gives Iq 13.7 and 25.4 uA, a supply current of 39.5 and 76.4 uA, Rw 72 and 39 ohm and an unloaded margin of 61 and 58 degrees.
+
+W follows Z within 1.3 mV at every corner in ngspice. Sourcing and sinking four times Iq with Z at -112, 0 and +112 mV, W stays within 34.0 mV of Z (sf_cold, sinking with Z at +112 mV), inside the 100 mV of w_drive, and the sizer's figure is within 1.6 mV of ngspice's in every case. A 50 mV step at Z with 25 pF in series with 6 kohm at W overshoots by 2 to 9% and does not ring below its final value at any corner. The margin with W unloaded is the tightest, 46.7 degrees at sf_cold.
 
 ## Misses
 
-The sizer reports 44 missed checks under 11 keys, each in signoff/pending as `hunt:size:buffer:*` with its worst corner and margin.
+The sizer reports 47 missed checks under 13 keys, each in signoff/pending as `hunt:size:buffer:*` with its worst corner and margin.
 
 - **Phase of the voltage path** (hunt:size:buffer:phase_v): Vw/Vz lags 4.9 to 8.4 degrees at 1.061 MHz with the all-pass load at W, against the all-pass budget's 1 degree (about -6 to -10% of the centre). The MiM capacitors were raised to 18 um for the unloaded margin. At 12 and 14 um (attempts 3 and 4 below) the lag was 3.0 to 5.7 degrees, but the unloaded margin fell under 45 degrees at the cold corners. No point of the searched range (capacitors 8 to 30 um, output current 6 to 37 uA, input stages at 3 to 9 uA) holds both 45 degrees unloaded and the 1 degree lag. A single pole would need to sit above 60 MHz.
-- **Quiescent current** (hunt:size:buffer:quiescent_spread): 11.5 uA at ss_cold and 25.1 uA at ff_hot against 18.9 uA at tt (-39% and +33%). Each diode stack needs two gate voltages and a source's VDS,sat between the rails, and at the cold corners the stacks' feeds leave saturation (hunt:size:buffer:saturation_MBNI, _MBPI) and the floating pair loses its headroom (_MCN, _MCP).
-- **Headroom at the swing's ends** (_M1, _M1P, _MY, _MYP, _MPA): with Z = W at -112 mV at fs_cold, Y sits 61 mV above VSS, under MY's VDS,sat + 50 mV, and at sf_cold with +112 mV the pfet stage's YP is as close to VDD. The plan's review (D1) found the same window. VSG of the pfet lvt at sf_cold is 0.47 V even at 0.05 uA/um with 0.4 V of forward bias, against 0.31 V of room, and no well bias up to 0.6 V closes it with the input gates at W and Z.
+- **Quiescent current** (hunt:size:buffer:quiescent_spread): 11.4 uA at ss_cold and 25.1 uA at ff_hot against 18.8 uA at tt (-40% and +34%). Each diode stack needs two gate voltages and a source's VDS,sat between the rails, and at the cold corners the stacks' feeds leave saturation (hunt:size:buffer:saturation_MBNI, _MBPI) and the floating pair loses its headroom (_MCN, _MCP).
+- **Headroom at the swing's ends** (_M1, _M1P, _MY, _MYP, _MIX, _MIXP, _MPA): with Z = W at -112 mV at fs_cold, Y sits 27 mV above VSS, under MY's VDS,sat + 50 mV, and at sf_cold with +112 mV the pfet stage's YP is as close to VDD. The followers' sources MIX and MIXP then leave saturation too. The plan's review (D1) found the same window. VSG of the pfet lvt at sf_cold is 0.47 V even at 0.05 uA/um with 0.4 V of forward bias, against 0.31 V of room, and no well bias up to 0.6 V closes it with the input gates at W and Z.
 
 Attempts recorded for these rows:
 
@@ -78,7 +80,7 @@ Attempts recorded for these rows:
 4. The nfet loop alone. Iq stayed within -37% and +29%, but the pull-down could not sink with Z at +112 mV at ss_cold and sf_cold.
 5. The nfet loop with a weak pfet loop beside it and 18 um capacitors, committed here.
 
-The sizer's predictions meet the issue's tolerances at every corner except beta at sf_cold (0.9992 against 1.0098), the drive error at sf_cold with +112 mV, and the wells' forward bias at the four cold corners. Each is a listed miss in tests/test_buffer_predictions.py.
+The sizer's predictions meet the issue's tolerances at every corner (tests/test_buffer_predictions.py): beta within 0.005, Rw within 15%, the bandwidth within 20%, the quiescent and supply current within 5%, the phase margin within 5 degrees with each load, the drive error within 10 mV, the wells' forward bias within 10 mV and their junction current within 10%.
 
 ## M3 fault
 
