@@ -157,25 +157,13 @@ class Circuit:
         for transistor, drain, source, figures, junctions in self._evaluate(voltages):
             current, gm, gds, gmb = figures
             d, g, s, b = (self.index[node] for node in (drain, transistor.gate, source, transistor.bulk))
-            flow = transistor.sign * current
-            currents[d] += flow
-            currents[s] -= flow
-            for row, direction in ((d, 1.0), (s, -1.0)):
-                jacobian[row, g] += direction * gm
-                jacobian[row, d] += direction * gds
-                jacobian[row, s] += direction * (-gm - gds - gmb)
-                jacobian[row, b] += direction * gmb
+            _branch(currents, jacobian, d, s, transistor.sign * current,
+                    ((g, gm), (d, gds), (s, -gm - gds - gmb), (b, gmb)))
 
             # each junction's forward current leaves the bulk of an nfet and enters the bulk of a pfet
             for terminal, (value, slope_gs, slope_ds, slope_sb) in zip((s, d), junctions):
-                flow = transistor.sign * value
-                currents[b] += flow
-                currents[terminal] -= flow
-                for row, direction in ((b, 1.0), (terminal, -1.0)):
-                    jacobian[row, g] += direction * slope_gs
-                    jacobian[row, d] += direction * slope_ds
-                    jacobian[row, s] += direction * (-slope_gs - slope_ds + slope_sb)
-                    jacobian[row, b] += direction * -slope_sb
+                _branch(currents, jacobian, b, terminal, transistor.sign * value,
+                        ((g, slope_gs), (d, slope_ds), (s, -slope_gs - slope_ds + slope_sb), (b, -slope_sb)))
         for plus, minus, amps in self.sources:
             currents[self.index[plus]] += amps
             currents[self.index[minus]] -= amps
@@ -329,6 +317,15 @@ class Circuit:
         for node in self.fixed:
             voltages.setdefault(node, np.zeros(len(frequencies), dtype=complex))
         return voltages, solutions[:, nodes:]
+
+
+def _branch(currents, jacobian, leaving, entering, flow, slopes):
+    """A current FLOW from node LEAVING to node ENTERING, with its slope against each (node, slope) of SLOPES."""
+    currents[leaving] += flow
+    currents[entering] -= flow
+    for row, direction in ((leaving, 1.0), (entering, -1.0)):
+        for column, slope in slopes:
+            jacobian[row, column] += direction * slope
 
 
 def _stamp(matrix, first, second, value):
