@@ -30,11 +30,11 @@ print v_w follow supply_current forward_wn forward_wp
 print v_a v_b v_y v_yp v_x v_xp
 
 * OUTPUT AND WELL CURRENTS
-* Units are saved by index up to 1000 because a deck cannot test whether a device exists without an
-* error. The second op keeps only the units found, and the runner sums them.
+* Units are saved by index up to 200, the runner's limit for this deck, because a deck cannot test
+* whether a device exists without an error. The second op keeps only the units found, and the runner sums them.
 foreach device xmpo xm1p xm3p
   let index = 1
-  while index <= 1000
+  while index <= 200
     set unit = "@m.xdut.{$device}_{$&index}.msky130_fd_pr__pfet_01v8_lvt"
     save {$unit}[id] {$unit}[ibs] {$unit}[ibd]
     let index = index + 1
@@ -42,7 +42,7 @@ foreach device xmpo xm1p xm3p
 end
 foreach device xm1 xm3
   let index = 1
-  while index <= 1000
+  while index <= 200
     set unit = "@m.xdut.{$device}_{$&index}.msky130_fd_pr__nfet_01v8_lvt"
     save {$unit}[ibs] {$unit}[ibd]
     let index = index + 1

@@ -18,14 +18,14 @@ rseries w wx {rs}
 cseries wx agnd {cs}
 
 .control
-tran 0.2n 2.1u
+tran 1n 0.6u
 meas tran w_before avg v(w) from=50n to=100n
-meas tran w_after avg v(w) from=1.9u to=2.1u
+meas tran w_after avg v(w) from=0.5u to=0.6u
 meas tran z_before avg v(zz) from=50n to=100n
-meas tran z_after avg v(zz) from=1.9u to=2.1u
-meas tran w_peak max v(w) from=100n to=2.1u
-meas tran t_peak max_at v(w) from=100n to=2.1u
-meas tran w_dip min v(w) from=t_peak to=2.1u
+meas tran z_after avg v(zz) from=0.5u to=0.6u
+meas tran w_peak max v(w) from=100n to=0.6u
+meas tran t_peak max_at v(w) from=100n to=0.6u
+meas tran w_dip min v(w) from=t_peak to=0.6u
 let swing = w_after - w_before
 let step_gain = swing / (z_after - z_before)
 let overshoot = (w_peak - w_after) / swing

@@ -10,11 +10,13 @@ from hunt.kit import HuntError
 RESCAP = {"low": "low", "nominal": "typical", "high": "high"}      # rescap/res_*__cap_*.spice
 
 # A device of N units is written as instances X<NAME>_1 to X<NAME>_N, so a deck cannot name every unit.
-# It saves units 1 to UNIT_LIMIT and prints the ones that exist, and the runner sums them here.
+# It saves units 1 to a limit and prints the ones that exist, and the runner sums them here. The buffer's deck
+# saves fewer, because its largest device has 80 units and each saved index costs the deck time.
 UNIT_LIMIT = 1000
-SUMS = {"well_current": (("xdut.xmf_p", "xdut.xmf_n", "xdut.xmfr"), ("ibs", "ibd")),
-        "buffer_well_current": (("xdut.xm1", "xdut.xm3", "xdut.xm1p", "xdut.xm3p"), ("ibs", "ibd")),
-        "iq": (("xdut.xmpo",), ("id",))}
+BUFFER_UNIT_LIMIT = 200
+SUMS = {"well_current": (("xdut.xmf_p", "xdut.xmf_n", "xdut.xmfr"), ("ibs", "ibd"), UNIT_LIMIT),
+        "buffer_well_current": (("xdut.xm1", "xdut.xm3", "xdut.xm1p", "xdut.xm3p"), ("ibs", "ibd"), BUFFER_UNIT_LIMIT),
+        "iq": (("xdut.xmpo",), ("id",), BUFFER_UNIT_LIMIT)}
 
 _UNIT = re.compile(r"^@m\.(.+)_(\d+)\.[^.\[]+\[(\w+)\]$")
 
@@ -75,7 +77,7 @@ def compose(deck, corner, netlists, params=None):
     return "\n".join(lines)
 
 
-def unit_sum(values, devices, quantities, where):
+def unit_sum(values, devices, quantities, where, limit=UNIT_LIMIT):
     """The sum of QUANTITIES over the printed units of every one of DEVICES."""
     found = {device: {} for device in devices}
     for name, value in values.items():
@@ -87,7 +89,7 @@ def unit_sum(values, devices, quantities, where):
         count = max((index for index, _ in units), default=0)
         if count == 0:
             raise HuntError(f"{where} printed no unit of {device}")
-        if count >= UNIT_LIMIT:
+        if count >= limit:
             raise HuntError(f"{where} printed unit {count} of {device}, so it may have more than the deck saves")
         missing = [f"{index}[{quantity}]" for index in range(1, count + 1) for quantity in quantities
                    if (index, quantity) not in units]
@@ -104,9 +106,9 @@ def run(deck, corner, netlists, folder, params=None, expect=()):
     where = Path(folder) / f"{name}.log"
     values = spice.printed(log)
 
-    for figure, (devices, quantities) in SUMS.items():
+    for figure, (devices, quantities, limit) in SUMS.items():
         if any((match := _UNIT.match(key)) and match[1] in devices for key in values):
-            values[figure] = unit_sum(values, devices, quantities, where)
+            values[figure] = unit_sum(values, devices, quantities, where, limit)
     figures = {key: value for key, value in values.items() if not key.startswith("@")}
 
     missing = [figure for figure in expect if figure.lower() not in figures]

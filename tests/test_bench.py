@@ -101,3 +101,12 @@ def test_well_current_of_the_op_bench(cases, tmp_path):
                         expect=("well_current", "v_aw"))
     assert figures["well_current"] == pytest.approx((0.6 - figures["v_aw"]) / 10e3, rel=0.01)
     assert figures["well_current"] > 1e-7
+
+
+def test_units_at_a_smaller_save_limit_are_refused():
+    values = {unit("xdut.xm1", bench.BUFFER_UNIT_LIMIT, quantity): 1.0 for quantity in ("ibs", "ibd")}
+    values.update({unit("xdut.xm1", index, quantity): 1.0 for index in range(1, bench.BUFFER_UNIT_LIMIT)
+                   for quantity in ("ibs", "ibd")})
+    with pytest.raises(HuntError, match="may have more"):
+        bench.unit_sum(values, ("xdut.xm1",), ("ibs", "ibd"), "log", bench.BUFFER_UNIT_LIMIT)
+    assert bench.unit_sum(values, ("xdut.xm1",), ("ibs", "ibd"), "log") == 2 * bench.BUFFER_UNIT_LIMIT

@@ -12,7 +12,7 @@ POINT = ("tt", 10e-6)
 
 def rw_of(design, folder):
     result = buffer.size(design, corners=TT)
-    return buffer.measure(result, [(POINT, "impedance", {})], folder, "test")[POINT, "plain"]["rout_w"]
+    return buffer.measure(result, [(POINT, "ac", {})], folder, "test")[POINT, "plain"]["rout_w"]
 
 
 def test_the_undersized_m3_breaks_the_rw_deck(buffer_result, tmp_path):

@@ -6,16 +6,12 @@ from hunt.sizer import buffer, cdu
 CORNERS = [corner.name for corner in corners.read_corners()]
 POINTS = [(name, 10e-6) for name in CORNERS]
 REPORTED = [("tt", 7e-6), ("tt", 14e-6)]
-LOADS = {"open": {}, "load": {"rl": 10e3}, "series": {"rs": 6e3, "cs": 25e-12}}
-LEVELS = (-0.112, 0.0, 0.112)
+LOADS = ("open", "load", "series")
+LEVELS = {-0.112: "low", 0.0: "mid", 0.112: "high"}
 
 
 def label(point):
     return f"{point[0]}-{point[1] * 1e6:g}uA"
-
-
-def drive_tag(result, point, level):
-    return buffer.values_of({"zdc": level, "idrive": result.design.budget["drive_ratio"] * predicted(result, point)["iq"]})
 
 
 def predicted(result, point):
@@ -26,14 +22,15 @@ def predicted(result, point):
 def measured(buffer_result, tmp_path_factory):
     jobs = []
     for point in POINTS + REPORTED:
-        jobs += [(point, name, {}) for name in ("op", "voltage", "impedance")]
+        jobs += [(point, name, {}) for name in ("op", "ac")]
     for point in POINTS:
-        jobs += [(point, "loop", extra) for extra in LOADS.values() if extra]
         jobs += [(point, "loop", {}), (point, "step", {})]
-        iq = predicted(buffer_result, point)["iq"]
-        jobs += [(point, "drive", {"zdc": level, "idrive": buffer_result.design.budget["drive_ratio"] * iq})
-                 for level in LEVELS]
+        jobs.append((point, "drive", {"idrive": drive_current(buffer_result, point)}))
     return buffer.measure(buffer_result, jobs, tmp_path_factory.mktemp("buffer_benches"), "test")
+
+
+def drive_current(result, point):
+    return result.design.budget["drive_ratio"] * predicted(result, point)["iq"]
 
 
 @pytest.mark.parametrize("point", POINTS + REPORTED, ids=label)
@@ -62,7 +59,7 @@ def test_quiescent_and_supply_current_within_5_percent(buffer_result, measured, 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_phase_margin_within_5_degrees(buffer_result, measured, corner, load):
     point = (corner, 10e-6)
-    theirs = measured[point, buffer.values_of(LOADS[load])]["pm_w"]
+    theirs = measured[point, "plain"][f"pm_{load}"]
     assert predicted(buffer_result, point)[f"pm_{load}"] == pytest.approx(theirs, abs=5)
 
 
@@ -71,9 +68,10 @@ def test_phase_margin_within_5_degrees(buffer_result, measured, corner, load):
 def test_drive_error_within_10_mv(buffer_result, measured, corner, level):
     point = (corner, 10e-6)
     mine = cdu.analysis_at(buffer_result, point)["drive"]
-    theirs = measured[point, drive_tag(buffer_result, point, level)]
+    theirs = measured[point, buffer.values_of({"idrive": drive_current(buffer_result, point)})]
     for way in ("source", "sink"):
-        assert mine[f"drive {way} {level * 1e3:+.0f} mV"] == pytest.approx(theirs[f"w_drive_{way}"], abs=10e-3), way
+        assert mine[f"drive {way} {level * 1e3:+.0f} mV"] == pytest.approx(theirs[f"w_drive_{way}_{LEVELS[level]}"],
+                                                                           abs=10e-3), way
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -282,9 +282,9 @@ def worst(result, figure, pick):
 
 
 # BENCHES
-BENCHES = {"op": ("benches/buffer_op.cir", False), "voltage": ("benches/buffer_voltage.cir", False),
-           "impedance": ("benches/buffer_impedance.cir", False), "drive": ("benches/buffer_drive.cir", False),
-           "loop": ("benches/buffer_loop.cir", True), "step": ("benches/buffer_step.cir", False)}
+BENCHES = {"op": ("benches/buffer_op.cir", False), "ac": ("benches/buffer_ac.cir", False),
+           "drive": ("benches/buffer_drive.cir", False), "loop": ("benches/buffer_loop.cir", True),
+           "step": ("benches/buffer_step.cir", False)}
 
 
 def values_of(extra):

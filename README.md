@@ -33,7 +33,7 @@ Pass the tests:
 
 `make tables` sweeps the gm/ID tables and fits the mismatch into `build/gmid/` (`make test` does it first), `hunt mismatch` fits the mismatch again without sweeping, and `hunt lookup CORNER DEVICE QUANTITY --l L --vgs V --vds V` reads them. `make plots` renews the charts in `doc/gmid/`, `make accuracy` holds the tables against ngspice at many points, and `make bench` times a lookup against an ngspice operating point. `make views` builds every layout and netlist, the test-cell library included, and `make samples-signoff` runs the library through signoff's drc, lvs and rebuilt checks (it has no rows of the specification). `hunt layout` and `hunt area FILE.gds` print each array's drawn gate area, active units and dummies apart, against its cell area. `make lock` copies the locked specification from the shared folder, and `make netlists` renews the committed netlists in `netlists/` after a change to a group description. `make cdu-op` runs the differencing unit's first-cut operating-point deck, which takes the kit from `$PDK_ROOT`.
 
-`make size` runs `hunt size cdu` and `hunt size buffer`. The first sizes the differencing unit from the tables at every corner, predicts its figures and writes `build/size/cdu.json`. A design that misses a target at any corner is reported with the corner and the margin and is not marked as sized; with `--pending signoff/pending`, as the Makefile runs it, every miss must stand in the pending list, and a row that no longer misses is refused too. `hunt netlist cdu` writes the sized subcircuit (`--probe` breaks the FVF loops for the loop-gain bench). The unit's own benches are `benches/cdu_current.cir`, `cdu_impedance.cir`, `cdu_op.cir` and `cdu_loop.cir`, run by `hunt.bench` and held against the sizer's predictions in `tests/test_cdu_predictions.py`. The buffer's sizer checks every device's headroom with Z = W at -112, 0 and +112 mV, the sense of its loop, beta, Rw, the bandwidth of Vw/Vz, the phase margin with three loads, the drive at four times the quiescent current and the wells' forward bias; its benches are `benches/buffer_op.cir`, `buffer_voltage.cir`, `buffer_impedance.cir`, `buffer_drive.cir`, `buffer_loop.cir` and `buffer_step.cir`, held against the sizer in `tests/test_buffer_predictions.py`. `benches/cdu_mismatch.cir` runs copies of the unit on the kit's mismatch models, and `tests/test_mismatch_spread.py` holds the sizer's alpha spread, and the fit's current and gm spreads of the sinks' and the sources' pairs, against such runs.
+`make size` runs `hunt size cdu` and `hunt size buffer`. The first sizes the differencing unit from the tables at every corner, predicts its figures and writes `build/size/cdu.json`. A design that misses a target at any corner is reported with the corner and the margin and is not marked as sized; with `--pending signoff/pending`, as the Makefile runs it, every miss must stand in the pending list, and a row that no longer misses is refused too. `hunt netlist cdu` writes the sized subcircuit (`--probe` breaks the FVF loops for the loop-gain bench). The unit's own benches are `benches/cdu_current.cir`, `cdu_impedance.cir`, `cdu_op.cir` and `cdu_loop.cir`, run by `hunt.bench` and held against the sizer's predictions in `tests/test_cdu_predictions.py`. The buffer's sizer checks every device's headroom with Z = W at -112, 0 and +112 mV, the sense of its loop, beta, Rw, the bandwidth and the all-pass phase of Vw/Vz, the phase margin with three loads, the drive at four times the quiescent current, and the wells' forward bias and junction current. Its benches are `benches/buffer_op.cir`, `buffer_ac.cir`, `buffer_drive.cir`, `buffer_loop.cir` and `buffer_step.cir`, held against the sizer in `tests/test_buffer_predictions.py`. `benches/cdu_mismatch.cir` runs copies of the unit on the kit's mismatch models, and `tests/test_mismatch_spread.py` holds the sizer's alpha spread, and the fit's current and gm spreads of the sinks' and the sources' pairs, against such runs.
 
 ## Layout of the repository
 

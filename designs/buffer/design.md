@@ -84,4 +84,4 @@ The sizer's predictions meet the issue's tolerances at every corner (tests/test_
 
 ## M3 fault
 
-`tests/faults/buffer_m3_undersized.patch` gives M3 its own length of 8 um and one unit (W/L 192 times smaller). At tt the sizer gives Rw 303.9 ohm and the impedance deck 301.0 ohm, over the 270 ohm of rout_w, and W sits 85 mV below Z. One unit at L 0.5 um gives only 188 ohm and L 4 um 209 ohm, because two stages of gain follow M3. The intact design gives 54 ohm. tests/test_buffer_fault.py applies the patch to a copy and runs the deck.
+`tests/faults/buffer_m3_undersized.patch` gives M3 its own length of 8 um and one unit (W/L 192 times smaller). At tt the sizer gives Rw 303.9 ohm and the small-signal deck (benches/buffer_ac.cir) 301.0 ohm, over the 270 ohm of rout_w, and W sits 85 mV below Z. One unit at L 0.5 um gives only 188 ohm and L 4 um 209 ohm, because two stages of gain follow M3. The intact design gives 54 ohm. tests/test_buffer_fault.py applies the patch to a copy and runs the deck.
