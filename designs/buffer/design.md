@@ -36,7 +36,7 @@ The floating devices and the stack devices beside them sit in wells tied to thei
 
 Each input stage sits in a well of its own (an isolated p-well for the nfets, an n-well for the pfets). A diode-connected device from Y to the well, fed with 0.5 uA, holds the well one VGS above Y. The forward bias is therefore that device's VGS: largest at the slow and cold corners, where the input devices need it, and smallest at the fast and hot ones.
 
-This departs from the plan's replica servo. A servo needs a reference for its replica's node Y that does not move with the threshold, and the block has none but IBIAS and AGND. Threshold-referenced targets left the servo at its rail at fs_cold, above 0.6 V of forward bias. The diode bounds the forward bias by construction, and the sizer refuses any design whose well exceeds 0.6 V at any corner.
+This departs from the plan's replica servo, which was not simulated. A servo needs a reference for its replica's node Y that does not move with the threshold, and the block has none but IBIAS and AGND. By the tables, holding Y at VDS,sat + 50 mV over VSS with the input at -112 mV asks for VGS(M1) of about 0.33 V at fs_cold, and the nfet lvt at L 1 um gives 0.41 V at 0.05 uA/um even with 0.4 V of forward bias, so such a servo would run its well to its limit there. The diode bounds the forward bias by construction, and the sizer refuses any design whose well exceeds 0.6 V at any corner.
 
 The gm/ID tables now run VSB from -0.6 V so that the sizer can place the input devices at the limit, and they hold the junction currents, which the sizer's operating point carries. At the four cold corners the junctions of M1 and M3 take 0.44 to 0.50 uA of their well's 0.5 uA feed, and at ss_cold and sf_cold those of M1P and M3P take 0.46 to 0.51 uA of theirs. These wells settle at 0.375 to 0.40 V. At tt they take 68 nA and at the hot corners 2 to 6 nA. The first sizing left the junctions out and put the cold wells 0.07 to 0.15 V too high. The sizer's forward bias now agrees with ngspice within 2 mV and its junction current within 10% at every corner, and the forward bias is 0.09 to 0.42 V, under the limit.
 
