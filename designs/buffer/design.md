@@ -68,7 +68,7 @@ W follows Z within 1.3 mV at every corner in ngspice. Sourcing and sinking four 
 
 The sizer reports 47 missed checks under 13 keys, each in signoff/pending as `hunt:size:buffer:*` with its worst corner and margin.
 
-- **Phase of the voltage path** (hunt:size:buffer:phase_v): Vw/Vz lags 4.9 to 8.4 degrees at 1.061 MHz with the all-pass load at W, against the all-pass budget's 1 degree (about -6 to -10% of the centre). The MiM capacitors were raised to 18 um for the unloaded margin. At 12 and 14 um (attempts 3 and 4 below) the lag was 3.0 to 5.7 degrees, but the unloaded margin fell under 45 degrees at the cold corners. No point of the searched range (capacitors 8 to 30 um, output current 6 to 37 uA, input stages at 3 to 9 uA) holds both 45 degrees unloaded and the 1 degree lag. A single pole would need to sit above 60 MHz.
+- **Phase of the voltage path** (hunt:size:buffer:phase_v): Vw/Vz lags 4.8 to 8.4 degrees at 1.061 MHz with the all-pass load at W, against the all-pass budget's 1 degree (about -6 to -10% of the centre). The MiM capacitors were raised to 18 um for the unloaded margin. At 12 and 14 um (attempts 3 and 4 below) the lag was 3.0 to 5.8 degrees, but the unloaded margin fell under 45 degrees at the cold corners. No point of the searched range (capacitors 8 to 30 um, output current 4 to 37 uA, input stages at 3 to 9 uA) holds both 45 degrees unloaded and the 1 degree lag. A single pole would need to sit above 60 MHz.
 - **Quiescent current** (hunt:size:buffer:quiescent_spread): 11.4 uA at ss_cold and 25.1 uA at ff_hot against 18.8 uA at tt (-40% and +34%). Each diode stack needs two gate voltages and a source's VDS,sat between the rails, and at the cold corners the stacks' feeds leave saturation (hunt:size:buffer:saturation_MBNI, _MBPI) and the floating pair loses its headroom (_MCN, _MCP).
 - **Headroom at the swing's ends** (_M1, _M1P, _MY, _MYP, _MIX, _MIXP, _MPA): with Z = W at -112 mV at fs_cold, Y sits 27 mV above VSS, under MY's VDS,sat + 50 mV, and at sf_cold with +112 mV the pfet stage's YP is as close to VDD. The followers' sources MIX and MIXP then leave saturation too. The plan's review (D1) found the same window. VSG of the pfet lvt at sf_cold is 0.47 V even at 0.05 uA/um with 0.4 V of forward bias, against 0.31 V of room, and no well bias up to 0.6 V closes it with the input gates at W and Z.
 
@@ -76,7 +76,7 @@ Attempts recorded for these rows:
 
 1. The DFVF with an nfet M2 under X and a level shift into M2's gate. Its pfet stage collapsed at ss_cold and sf_cold (XP on VSS, W 0.39 to 0.45 V from Z).
 2. The pfet stage without the level shift. M1P fell into triode at ff_hot and 2.5 mA flowed through the output.
-3. Folded followers with a Monticelli pair of equal loops, outputs at L 1 um, 12 um capacitors. Iq was -64% at sf_cold and +53% at ff_hot, and the unloaded margin -1.5 degrees at sf_cold in ngspice.
+3. Folded followers with a Monticelli pair of equal loops, outputs at L 1 um, 12 um capacitors. Iq was -64% at sf_cold and +54% at ff_hot, and the unloaded margin -1.5 degrees at sf_cold in ngspice.
 4. The nfet loop alone. Iq stayed within -37% and +29%, but the pull-down could not sink with Z at +112 mV at ss_cold and sf_cold.
 5. The nfet loop with a weak pfet loop beside it and 18 um capacitors, committed here.
 
