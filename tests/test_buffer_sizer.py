@@ -5,7 +5,6 @@ import pytest
 from hunt.gmid import corners
 from hunt.kit import HuntError
 from hunt.sizer import buffer, cdu, pending
-from hunt.sizer.cdu import Result
 
 TT = [corner for corner in corners.read_corners() if corner.name == "tt"]
 
@@ -53,31 +52,7 @@ def test_every_path_into_w_falls_as_w_rises(buffer_result):
     assert figures["sense MPO"] < 0 and figures["sense MNO"] < 0
 
 
-# WORST CORNER
-def fake(values):
-    result = Result(None, None, {}, {}, {}, {})
-    result.design = type("Design", (), {"ibias": 10e-6})()
-    result.analyses = [{"corner": name, "ibias": 10e-6, "figures": {"iq": value}} for name, value in values]
-    result.analyses.append({"corner": "tt", "ibias": 14e-6, "figures": {"iq": 1.0}})
-    return result
-
-
-@pytest.mark.parametrize("values", [[("tt", 12e-6), ("ss_cold", 4e-6)], [("ss_cold", 4e-6), ("tt", 12e-6)]])
-def test_worst_picks_the_least_and_the_greatest_in_either_order(values):
-    result = fake(values)
-    assert buffer.worst(result, "iq", "min") == ("ss_cold", 4e-6)
-    assert buffer.worst(result, "iq", "max") == ("tt", 12e-6)
-
-
-def test_worst_ignores_the_reported_bias_points():
-    assert buffer.worst(fake([("tt", 12e-6)]), "iq", "max") == ("tt", 12e-6)
-
-
-def test_worst_of_nothing_is_refused():
-    with pytest.raises(HuntError, match="no figure"):
-        buffer.worst(fake([]), "iq", "max")
-
-
+# PHASE MARGIN
 def test_phase_margin_of_a_loop_that_never_falls_through_one_is_zero():
     frequencies = [1e6, 1e7]
     assert buffer.phase_margin(frequencies, [10.0 + 0j, 2.0 + 0j]) == (None, 0.0)

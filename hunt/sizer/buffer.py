@@ -40,15 +40,8 @@ def loads(budget):
 
 
 def loop_gain(built, resistors=(), capacitors=(), release=(), frequencies=FREQUENCIES):
-    """The loop's gain at the input followers' gates by Tian's two injections, as the loop bench measures it."""
-    old, new = "w", "wf"
-    first, current_first = built.ac(frequencies, probes=[(new, old, 1.0)], split=PROBED, capacitors=capacitors,
-                                    release=release, resistors=resistors)
-    second, current_second = built.ac(frequencies, injections={new: 1.0}, probes=[(new, old, 0.0)], split=PROBED,
-                                      capacitors=capacitors, release=release, resistors=resistors)
-    vx1, ix1 = first[new], current_first[:, 0]
-    vx2, ix2 = second[new], current_second[:, 0]
-    return -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
+    """The loop's gain at the input followers' gates, as the loop bench measures it."""
+    return cdu.tian(built, PROBED, "w", "wf", frequencies, capacitors, release, resistors)
 
 
 def phase_margin(frequencies, gain):
@@ -56,9 +49,7 @@ def phase_margin(frequencies, gain):
     crossing = cdu._crossing(frequencies, np.abs(gain), 1.0)
     if crossing is None:
         return None, 0.0
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    at = float(np.interp(np.log10(crossing), np.log10(frequencies), phase))
-    return crossing, 180.0 + at - 360 * math.ceil(at / 360)
+    return crossing, 180.0 + cdu.phase_at(frequencies, gain, crossing)
 
 
 def forward_biases(voltages):
@@ -132,7 +123,7 @@ def figures(built, budget):
     return result
 
 
-def operating(built, design):
+def operating(built):
     voltages = built.voltages
     found = {"v_w": voltages["w"], "follow": voltages["w"] - voltages["z"], "supply_current": -built.current_into("vdd"),
              "iq": built.points["MPO"].id, "iq_n": built.points["MNO"].id}
@@ -211,7 +202,7 @@ def _analyse(result, tables, corners):
 
         built = solved_at(0.0)
         solved.setdefault(corner.name, built.voltages)
-        found = operating(built, design)
+        found = operating(built)
         found["sense_total"] = total
         found.update({f"sense {name}": slope for name, slope in slopes.items()})
         found.update(figures(built, budget))
@@ -272,13 +263,6 @@ def _analyse(result, tables, corners):
         entry["figures"]["iq_spread"] = spread
         result.checks.append(Check(entry["corner"], design.ibias, "quiescent spread", spread, budget["quiescent_spread"],
                                    budget["quiescent_spread"] - abs(spread)))
-
-
-def worst(result, figure, pick):
-    """(corner, value) of the largest or smallest FIGURE over the corners at the design's IBIAS."""
-    values = {entry["corner"]: entry["figures"][figure] for entry in result.analyses
-              if math.isclose(entry["ibias"], result.design.ibias)}
-    return table.extreme(values, pick)
 
 
 # BENCHES

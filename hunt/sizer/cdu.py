@@ -184,18 +184,29 @@ def circuit(devices, topology, tables, corner, ibias, cc_farad, held=("z",), inp
     return Circuit(transistors, capacitors, fixed, sources)
 
 
-def loop_gain(built, side, cin, frequencies=FREQUENCIES):
-    """The FVF loop's gain at the follower's drain by Tian's two injections, as the loop bench measures it."""
-    old, new = PROBED[f"MF_{side}"]
-    split = {f"MF_{side}": (old, new)}
-    capacitors = [("cin_p", "p", "agnd", cin), ("cin_n", "n", "agnd", cin)] if cin else []
-    first, current_first = built.ac(frequencies, probes=[(new, old, 1.0)], split=split, capacitors=capacitors)
+def tian(built, split, old, new, frequencies, capacitors=(), release=(), resistors=()):
+    """A loop's gain by Tian's two injections at a break from node OLD to NEW, as the loop benches measure it."""
+    loads = {"capacitors": capacitors, "release": release, "resistors": resistors}
+    first, current_first = built.ac(frequencies, probes=[(new, old, 1.0)], split=split, **loads)
     second, current_second = built.ac(frequencies, injections={new: 1.0}, probes=[(new, old, 0.0)], split=split,
-                                      capacitors=capacitors)
+                                      **loads)
     vx1, ix1 = first[new], current_first[:, 0]
     vx2, ix2 = second[new], current_second[:, 0]
-    gain = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
-    return gain
+    return -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
+
+
+def phase_at(frequencies, gain, crossing):
+    """The loop's phase at CROSSING in degrees, wrapped into (-360, 0]."""
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    at = float(np.interp(np.log10(crossing), np.log10(frequencies), phase))
+    return at - 360 * math.ceil(at / 360)
+
+
+def loop_gain(built, side, cin, frequencies=FREQUENCIES):
+    """The FVF loop's gain at the follower's drain, with CIN at P and N."""
+    old, new = PROBED[f"MF_{side}"]
+    capacitors = [("cin_p", "p", "agnd", cin), ("cin_n", "n", "agnd", cin)] if cin else []
+    return tian(built, {f"MF_{side}": (old, new)}, old, new, frequencies, capacitors)
 
 
 def _crossing(frequencies, magnitude, level):
@@ -225,12 +236,7 @@ def figures(built, input_capacitance):
         loaded = loop_gain(built, side, input_capacitance)
         crossing = _crossing(FREQUENCIES, np.abs(loaded), 1.0)
         result[f"fu_{side}"] = crossing
-        if crossing is None:
-            result[f"phase_{side}"] = None
-        else:
-            phase = np.degrees(np.unwrap(np.angle(loaded)))
-            at = float(np.interp(np.log10(crossing), np.log10(FREQUENCIES), phase))
-            result[f"phase_{side}"] = at - 360 * math.ceil(at / 360)
+        result[f"phase_{side}"] = None if crossing is None else phase_at(FREQUENCIES, loaded, crossing)
     response, _ = built.ac([SPOT, 1e6], injections={"z": 1.0}, release=("z",))
     result["rz"] = float(abs(response["z"][0]))
     result["cz"] = float((1 / response["z"][1]).imag / (2 * math.pi * 1e6))
