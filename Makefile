@@ -8,11 +8,11 @@ TABLE_SOURCES := $(addprefix hunt/gmid/,build.py corners.py mismatch.py raw.py s
   $(wildcard hunt/gmid/decks/*.cir signoff/*.limits.toml)
 TABLES := build/gmid/manifest.json
 SIZER_SOURCES := $(wildcard hunt/sizer/*.py) hunt/netlist.py hunt/cli.py hunt/kit.py hunt/gmid/table.py hunt/gmid/mismatch.py
-SIZE := build/size/cdu.json build/size/buffer.json
+SIZE := build/size/biasgen.json build/size/buffer.json build/size/cdu.json
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sample_pair.spice build/netlist/cdu.spice \
-  build/netlist/buffer.spice
+  build/netlist/buffer.spice build/netlist/biasgen.spice
 SAMPLES := build/gds/samples/.written
 
 .PHONY: all venv tables plots accuracy bench size views netlists lock test signoff samples-signoff clean cdu-op cdu-study
@@ -47,12 +47,18 @@ accuracy: $(TABLES)
 bench: $(TABLES)
 	$(VENV)/bin/python benchmarks/lookup_speed.py
 
-# each block at every corner; a missed target must stand in signoff/pending
-build/size/cdu.json: designs/cdu/cdu.toml designs/cdu/cdu.spice signoff/pending $(TABLES) $(SIZER_SOURCES)
+# each block at every corner; a missed target must stand in signoff/pending. The unit is held at the
+# generator's output at every corner and against the window that the buffer's spread narrows.
+build/size/cdu.json: designs/cdu/cdu.toml designs/cdu/cdu.spice signoff/pending $(TABLES) $(SIZER_SOURCES) \
+  build/size/biasgen.json build/size/buffer.json
 	$(HUNT) size cdu -o $@ --pending signoff/pending
 
 build/size/buffer.json: designs/buffer/buffer.toml designs/buffer/buffer.spice signoff/pending $(TABLES) $(SIZER_SOURCES)
 	$(HUNT) size buffer -o $@ --pending signoff/pending
+
+build/size/biasgen.json: designs/biasgen/biasgen.toml designs/biasgen/biasgen.spice signoff/pending $(TABLES) \
+  $(SIZER_SOURCES)
+	$(HUNT) size biasgen -o $@ --pending signoff/pending
 
 size: $(SIZE)
 
@@ -61,6 +67,9 @@ build/netlist/cdu.spice: build/size/cdu.json
 
 build/netlist/buffer.spice: build/size/buffer.json
 	$(HUNT) netlist buffer -o $@
+
+build/netlist/biasgen.spice: build/size/biasgen.json
+	$(HUNT) netlist biasgen -o $@
 
 # the same with the loops broken (the FVF loops at the follower drains, the buffer's at its followers' gates)
 build/probe/%.spice: build/size/%.json

@@ -279,8 +279,14 @@ until that part is built.
      - Both start-up benches settle to the value of the conducting operating
        point, not to the run's last value. They print no figure unless the
        final IOUT is 7 to 14 uA and the CDBA's supply current is normal.
-     - The start-up benches of ``biasgen`` and ``cdba_biased``, not built
-       yet. Pending row hunt:case:startup_settles_to_conducting_state.
+     - ``benches/biasgen_startup.cir`` prints settle_us only when the final
+       IOUT lies between 7 and 14 uA. ``test_the_generator_settles_after_every_ramp``
+       runs the four ramps at tt, and
+       ``test_the_generator_without_its_injector_prints_no_settling`` deletes
+       the start-up injector (``tests/faults/biasgen_no_startup.patch``) and
+       sees no figure at ss_cold with the 1 ms ramp. At tt the core starts
+       from leakage without its injector (10.02 uA), so that case is a listed
+       miss. The ``cdba_biased`` bench comes with that cell.
    * - C2
      - The buffer is class A when it sinks. The plan's pull-down is a fixed
        nfet source set by a quiescent replica, so W can sink no more than the
@@ -363,6 +369,52 @@ Review of the class-AB buffer change
        ``test_step_with_the_allpass_load_settles_without_ringing`` at seven
        corners. The all-pass bench's own gate comes later (pending row
        hunt:part:allpass_bench).
+
+Review of the all-pass budget and the FVF loop dynamics
+-------------------------------------------------------
+
+The third review changed the plan's current budget and its order of work. The
+rows below cover the findings that the bias window carries. E1 and E3 come
+with the unit's rework.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - E2
+     - The budget options did not close against the 340 uA of
+       ``cdba_biased``. At IB1 = 3.6 IBIAS the pair reached 349.6 uA with
+       the output's spread at 12.2 uA.
+     - One condition: k x IOUT,min covers 25 uA and 3 uA for MS_n, and
+       IOUT,max x (10 + 4.05 k) + 40 uA with the buffer's output spread stays
+       within 340 uA.
+     - ``hunt.sizer.window``, run by ``hunt size cdu`` on the generator's
+       output at every corner, with ``tests/test_window.py`` (each end just
+       past and just inside, both orders, refusals). At k = 3.5 the window is
+       8.00 to 12.10 uA and the generator gives 8.13 (ss_cold) to 11.91 uA
+       (ff_hot). With 7% of mismatch at 3 sigma it is missed at both ends
+       (pending rows hunt:size:cdu:window_low_mismatch and
+       hunt:size:cdu:window_high_mismatch).
+   * - E4
+     - k was fixed only after the unit was laid out.
+     - The generator's core and start-up are simulated on the schematic at
+       every corner and ramp before the unit's rework, and k is written into
+       the unit's design file.
+     - ``hunt size biasgen`` and ``signoff run signoff/biasgen.toml`` on the
+       schematic (designs/biasgen/design.md). The unit's sources still give
+       k = 3 (pending row hunt:size:cdu:k) until its rework.
+   * - E5
+     - The generator's lowest output was placed at ss_hot.
+     - The unit's targets are held at each corner at the generator's output
+       at that corner.
+     - ``hunt size cdu`` adds a run at every corner at the IOUT that
+       ``build/size/biasgen.json`` gives there and holds alpha, the bandwidth
+       and the unit's supply share at it.
+       ``test_the_unit_runs_at_the_generators_output_at_every_corner``.
 
 Survivors of the random fault draw
 ----------------------------------

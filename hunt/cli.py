@@ -48,8 +48,8 @@ def _design_path(block):
 
 
 def _sizer(block):
-    from hunt.sizer import buffer, cdu
-    sizers = {"cdu": cdu, "buffer": buffer}
+    from hunt.sizer import biasgen, buffer, cdu
+    sizers = {"cdu": cdu, "buffer": buffer, "biasgen": biasgen}
     if block not in sizers:
         raise HuntError(f"the sizer knows the blocks {', '.join(sizers)}, not '{block}'")
     return sizers[block]
@@ -62,6 +62,10 @@ def size(arguments):
     result = sizer.size(_design_path(arguments.block), Path(arguments.tables))
     cdu.write(result, output)
     print(cdu.summary(result))
+    if getattr(result, "window", None):
+        from hunt.sizer import window
+        for name in ("corners", "mismatch"):
+            print(f"bias window, {name}:\n{window.report(window.Result(**result.window[name]))}")
     print(f"{output}: {'sized' if not result.misses else 'NOT sized, ' + str(len(result.misses)) + ' misses'}")
     if result.misses:
         if not arguments.pending:
@@ -75,7 +79,8 @@ def block_netlist(arguments):
     output = arguments.output
     devices, topology, design, sized = cdu.read_size(Path(arguments.size or f"build/size/{arguments.group}.json"))
     probes = _sizer(topology.name).PROBED if arguments.probe else None
-    text = netlist.block_subckt(topology, devices, design.cc_um, f"{GENERATOR} {arguments.group}", probes)
+    text = netlist.block_subckt(topology, devices, design.cc_um, f"{GENERATOR} {arguments.group}", probes,
+                                design.resistors)
     if not sized:
         first, rest = text.split("\n", 1)
         text = (f"{first}\n* NOT SIZED: this design misses targets at some corners, each listed in signoff/pending "

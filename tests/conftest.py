@@ -22,3 +22,10 @@ def buffer_result():
     """The buffer sized from the committed design file, once a session."""
     from hunt.sizer import buffer
     return buffer.size("designs/buffer/buffer.toml")
+
+
+@pytest.fixture(scope="session")
+def biasgen_result():
+    """The bias generator sized from the committed design file, once a session."""
+    from hunt.sizer import biasgen
+    return biasgen.size("designs/biasgen/biasgen.toml")

@@ -8,7 +8,7 @@ import pytest
 from hunt import cli, netlist
 from hunt.gmid import corners, mismatch, table
 from hunt.kit import HuntError
-from hunt.sizer import cdu, pending, topology
+from hunt.sizer import cdu, pending, topology, window
 from hunt.sizer.circuit import Circuit, Transistor
 from hunt.sizer.design import load as load_design
 
@@ -29,16 +29,17 @@ def analysis(result, corner="tt", ibias=10e-6):
 
 # COVERAGE
 def test_every_corner_at_10ua_and_the_bias_range_at_three(cdu_result):
-    points = {(entry["corner"], round(entry["ibias"] * 1e6)) for entry in cdu_result.analyses}
+    fixed = [entry for entry in cdu_result.analyses if not entry["generator"]]
+    points = {(entry["corner"], round(entry["ibias"] * 1e6)) for entry in fixed}
     locked = {corner.name for corner in corners.read_corners()}
     assert {(name, 10) for name in locked} <= points
     assert {(name, ibias) for name in ("tt", "ss_cold", "ff_hot") for ibias in (7, 14)} <= points
-    assert len(points) == len(locked) + 6
+    assert len(fixed) == len(points) == len(locked) + 6
 
 
 def test_every_miss_names_its_corner_and_stands_in_pending(cdu_result):
     for check in cdu_result.misses:
-        assert check.corner in {corner.name for corner in corners.read_corners()}
+        assert check.corner in {corner.name for corner in corners.read_corners()} | {cdu.EVERY_CORNER}
         assert check.margin < 0
     pending.check(cdu_result, "signoff/pending")
 
@@ -258,3 +259,27 @@ def test_each_limit_is_judged_on_its_side(cdu_result, tmp_path, past):
     missed = {check.figure for check in sized_with(tmp_path, limits).misses if check.corner == "tt"}
     for name in (*LOWER.values(), *UPPER.values()):
         assert (name in missed) == past, name
+
+
+# BIAS WINDOW
+def test_the_unit_runs_at_the_generators_output_at_every_corner(cdu_result):
+    outputs = window.generator_outputs(cdu.GENERATOR_REPORT)
+    runs = {entry["corner"]: entry["ibias"] for entry in cdu_result.analyses if entry["generator"]}
+    assert runs == pytest.approx(outputs)
+    assert cdu_result.window["corners"]["met"]
+    figures = {check.figure for check in cdu_result.checks if check.figure.endswith("at generator")}
+    assert {"bw_p at generator", "alpha_n_3sigma at generator", "supply_current at generator"} <= figures
+
+
+def test_a_generator_report_without_a_corner_is_refused(cases):
+    with pytest.raises(HuntError, match="has no output at"):
+        cdu.size("designs/cdu/cdu.toml", corners=corners.read_corners(), generator=cases / "window_biasgen.json")
+
+
+def test_a_unit_without_a_window_is_refused(tmp_path):
+    text = open("designs/cdu/cdu.toml").read()
+    start, end = text.index("[window]"), text.index("[budget]")
+    path = tmp_path / "cdu.toml"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(HuntError, match="no \\[window\\]"):
+        cdu.size(path)

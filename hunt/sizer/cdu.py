@@ -1,5 +1,6 @@
 """Sizing the differencing unit at every corner from the gm/ID tables."""
 
+import dataclasses
 import json
 import math
 import re
@@ -15,10 +16,15 @@ from hunt.gmid import build, mismatch, spice, table
 from hunt.gmid import corners as corner_list
 from hunt.kit import HuntError
 from hunt.sizer import design as designs
+from hunt.sizer import window
 from hunt.sizer import topology as topologies
 from hunt.sizer.circuit import Circuit, Transistor
 
 REPORT_CORNERS = ("tt", "ss_cold", "ff_hot")     # where the bias generator's range is reported
+GENERATOR_REPORT = Path("build/size/biasgen.json")
+BUFFER_REPORT = Path("build/size/buffer.json")
+EVERY_CORNER = "every corner"                    # the corner of a design-wide check
+AT_GENERATOR = ("alpha_p_3sigma", "alpha_n_3sigma", "bw_p", "bw_n", "supply_current")   # held at the generator's output
 SPOT = 1e4                                       # Hz, the rows' low frequency
 FREQUENCIES = np.logspace(4, 10, 361)
 SIGMAS = 3.0
@@ -64,6 +70,7 @@ class Result:
     lengths: dict
     analyses: list = field(default_factory=list)
     checks: list = field(default_factory=list)
+    window: dict = None     # the bias window's check, for the unit
 
     @property
     def misses(self):
@@ -124,7 +131,9 @@ def devices_of(design, topology, roles, units, lengths=None):
     lengths = lengths or {}
     devices = {}
     for element in topology.elements:
-        if not element.is_transistor:
+        if element.is_resistor:
+            continue
+        if element.is_capacitor:
             if set(element.sizes.values()) != {"w_cc"}:
                 raise HuntError(f"{topology.path}: capacitor {element.name} is sized by {{w_cc}}, the design's cc_um")
             continue
@@ -169,7 +178,7 @@ def elements_at(devices, topology, tables, corner, cc_farad):
         found = tables[corner.name][kit.device_type(device.element.model).name]
         transistors.append(Transistor(device.name, drain, gate, source, bulk, found, device.l,
                                       device.width_um / found.width_um))
-    capacitors = [(element.name, *element.nodes, cc_farad) for element in topology.elements if not element.is_transistor]
+    capacitors = [(element.name, *element.nodes, cc_farad) for element in topology.elements if element.is_capacitor]
     return transistors, capacitors
 
 
@@ -253,13 +262,22 @@ def load_tables(corners, root):
     return {corner.name: {device: table.load(corner.name, device, root) for device in kit.DEVICES} for corner in corners}
 
 
-def size(design_path, tables_root=table.ROOT, corners=None):
+def size(design_path, tables_root=table.ROOT, corners=None, generator=GENERATOR_REPORT, buffer=BUFFER_REPORT):
     design = designs.load(design_path)
     topology = topologies.read(design.topology)
     if topology.name != design.block:
         raise HuntError(f"{design.path}: block '{design.block}', but {topology.path} holds .subckt {topology.name}")
+    if design.window is None:
+        raise HuntError(f"{design.path}: no [window], so the unit's k and the generator's window are not known")
+    limits = window.parameters(design.window, f"{design.path} [window]")
+    outputs = window.generator_outputs(generator)
+    spread = window.buffer_spread(buffer)
     roles = _roles_of(design, topology)
     corners = corners or corner_list.read_corners()
+    absent = sorted({corner.name for corner in corners} - set(outputs))
+    if absent:
+        raise HuntError(f"{generator} has no output at {', '.join(absent)}")
+    design.generator_outputs = {corner.name: outputs[corner.name] for corner in corners}
     tables = load_tables(corners, tables_root)
     coefficients = mismatch.load(tables_root)
     units = _units(design, topology, roles, tables)
@@ -291,12 +309,32 @@ def size(design_path, tables_root=table.ROOT, corners=None):
         raise HuntError(f"{design.path}: mismatch_corners names {', '.join(unknown)}, which the limits do not")
     choice = _sink_area(tables, coefficients, sink_role, ib1, [corner for corner in corners if corner.name in chosen], rooms)
     if choice is None:
+        _window(first, limits, spread, source_role)
         return first
     lengths[sink_role.name], units["sink"] = choice
     devices = devices_of(design, topology, roles, units, lengths)
     result = Result(design, topology, devices, cc, dict(units), dict(lengths))
     _analyse(result, tables, corners, coefficients, sink_role)
+    _window(result, limits, spread, source_role)
     return result
+
+
+def _window(result, limits, spread, source_role):
+    """The generator's output against the window of the unit's k, at its corners and with its mismatch, and k itself."""
+    outputs = result.design.generator_outputs
+    found = {}
+    for label, sigma3 in (("", 0.0), (" mismatch", limits.sigma3)):
+        checked = window.check(outputs, dataclasses.replace(limits, sigma3=sigma3), spread)
+        found[label.strip() or "corners"] = checked
+        result.checks.append(Check(checked.lowest_corner, None, f"window low{label}", checked.iout_min, checked.low,
+                                   checked.low_margin))
+        result.checks.append(Check(checked.highest_corner, None, f"window high{label}", checked.supply, limits.limit,
+                                   checked.high_margin))
+    ratio = source_role.members["mi_p"] / source_role.members["mpb"]
+    result.checks.append(Check(EVERY_CORNER, None, "k", ratio, limits.k, -abs(ratio - limits.k)))
+    result.window = {name: dataclasses.asdict(checked) for name, checked in found.items()}
+    result.window["spread_per_ibias"] = spread
+    result.window["k"] = limits.k
 
 
 def _sink_units(tables, role, l, current, corners):
@@ -355,9 +393,12 @@ def mirror_spreads(built, devices, tables, corner, coefficients, role):
 
 
 def runs_of(design, corners, reported):
-    """(corner, IBIAS) of every corner at the design's IBIAS, then the reported IBIAS at the REPORTED corners."""
+    """(corner, IBIAS) of every corner at the design's IBIAS, then the reported IBIAS at the REPORTED corners, then
+    every corner at the generator's output there, where the design has one."""
     runs = [(corner, design.ibias) for corner in corners]
-    return runs + [(corner, ibias) for ibias in design.report_ibias for corner in corners if corner.name in reported]
+    runs += [(corner, ibias) for ibias in design.report_ibias for corner in corners if corner.name in reported]
+    outputs = design.generator_outputs or {}
+    return runs + [(corner, outputs[corner.name]) for corner in corners if corner.name in outputs]
 
 
 def _analyse(result, tables, corners, coefficients, sink_role):
@@ -376,11 +417,15 @@ def _analyse(result, tables, corners, coefficients, sink_role):
         analysis = {"corner": corner.name, "ibias": ibias, "voltages": built.voltages, "figures": predicted,
                     "devices": {}}
         nominal = ibias == design.ibias
+        generated = math.isclose(ibias, (design.generator_outputs or {}).get(corner.name, math.nan))
+        analysis["generator"] = generated and not nominal
         checks = []
 
         def check(figure, value, limit, margin):
             if nominal:
                 checks.append(Check(corner.name, ibias, figure, value, limit, margin))
+            elif analysis["generator"] and figure in AT_GENERATOR:
+                checks.append(Check(corner.name, ibias, f"{figure} at generator", value, limit, margin))
             analysis.setdefault("checks", []).append({"figure": figure, "value": value, "limit": limit, "margin": margin})
 
         # saturation
@@ -422,6 +467,8 @@ def _analyse(result, tables, corners, coefficients, sink_role):
             margin = 0.0 if phase is None else 180.0 + phase
             check(f"pm_{side}", margin, budget["phase_margin"], margin - budget["phase_margin"])
         check("rz", predicted["rz"], budget["rz"], predicted["rz"] - budget["rz"])
+        check("supply_current", predicted["supply_current"], budget["supply_share"],
+              budget["supply_share"] - predicted["supply_current"])
         check("cz", predicted["cz"], budget["cz"], budget["cz"] - predicted["cz"])
 
         # alpha with 3 sigma of the two mirrors' gm ratios; the current ratios set the offset at z
@@ -489,7 +536,7 @@ def measure(result, jobs, folder, generator, benches=None, probes=None, tag=name
     for probed in (False, True):
         path = folder / f"{result.topology.name}{'_probe' if probed else ''}.spice"
         path.write_text(netlist.block_subckt(result.topology, result.devices, result.design.cc_um, generator,
-                                             probes if probed else None))
+                                             probes if probed else None, result.design.resistors))
         views[probed] = path
 
     def run(job):
@@ -599,7 +646,7 @@ def report(result):
             "devices": {name: {"role": device.role, "model": device.element.model, "units": device.units,
                                "fingers": device.fingers, "w_um": device.width_um, "l_um": device.l}
                         for name, device in result.devices.items()},
-            "cc_farad": result.cc_farad, "analyses": result.analyses,
+            "cc_farad": result.cc_farad, "analyses": result.analyses, "window": result.window,
             "misses": [check.__dict__ for check in result.misses]}
     return data
 

@@ -7,17 +7,21 @@ from hunt import kit
 from hunt.kit import HuntError
 from hunt.reading import read, take
 
-TOP_KEYS = {"block", "topology", "ibias", "report_ibias", "cc_um", "roles", "budget"}
+TOP_KEYS = {"block", "topology", "roles", "budget"}
 BLOCK_KEYS = {   # required, then optional, per block
-    "cdu": ({"input_range", "input_capacitance"}, {"mismatch_corners"}),
-    "buffer": ({"swing"}, set()),
+    "cdu": ({"ibias", "cc_um", "input_range", "input_capacitance"}, {"report_ibias", "mismatch_corners", "window"}),
+    "buffer": ({"ibias", "cc_um", "swing"}, {"report_ibias"}),
+    "biasgen": ({"iout", "output_drop", "resistors"}, set()),
 }
-ROLE_KEYS = {"device", "l", "fingers", "gm_id", "members", "units", "well", "matched", "saturated"}
+ROLE_KEYS = {"device", "l", "fingers", "gm_id", "members", "units", "well", "matched", "saturated", "off"}
+RESISTOR_KEYS = {"w", "l"}
 BUDGETS = {
-    "cdu": {"alpha_low", "alpha_high", "matched_drains_mv", "saturation_margin", "loop_gain", "bandwidth", "rin",
+    "cdu": {"supply_share", "alpha_low", "alpha_high", "matched_drains_mv", "saturation_margin", "loop_gain", "bandwidth", "rin",
             "rz", "cz", "vin_offset", "agnd_current", "replica_fraction", "phase_margin"},
     "buffer": {"saturation_margin", "follow", "beta", "load", "rw", "quiescent_spread", "drive_ratio", "drive_error",
                "phase_margin", "series_r", "series_c", "forward_bias", "supply_current", "phase_v"},
+    "biasgen": {"iout_low", "iout_high", "supply_current", "saturation_margin", "on_density", "off_current",
+                "startup_current"},
 }
 
 
@@ -33,6 +37,7 @@ class Role:
     well: str = None
     matched: list = field(default_factory=list)     # (sink, copy) names
     saturated: bool = True
+    off: bool = False                               # must be off at the operating point (a start-up injector)
 
 
 @dataclass
@@ -40,15 +45,20 @@ class Design:
     path: Path
     block: str
     topology: Path
-    ibias: float
-    report_ibias: list
-    input_range: float
-    input_capacitance: float
-    cc_um: float
     roles: dict
     budget: dict
+    ibias: float = None
+    report_ibias: list = field(default_factory=list)
+    input_range: float = None
+    input_capacitance: float = None
+    cc_um: float = None
     mismatch_corners: list = None    # where the matched area must fit the alpha window; every corner when None
     swing: float = None              # V, the level of Z and W either side of AGND where the buffer is checked
+    iout: float = None               # A, a generator's nominal output
+    output_drop: float = None        # V below VDD where a generator's output is held
+    resistors: dict = field(default_factory=dict)   # name -> {"w": um, "l": um}
+    window: dict = None              # the bias window's parameters, read by hunt.sizer.window
+    generator_outputs: dict = None   # A by corner, the bias generator's output, set by the unit's sizer
 
 
 def load(path):
@@ -61,10 +71,6 @@ def load(path):
     required, optional = BLOCK_KEYS[block]
     _known(data, TOP_KEYS | required | optional, where)
     topology = Path(take(data, "topology", str, where))
-    ibias = _positive(data, "ibias", where)
-    report = data.get("report_ibias", [])
-    if not isinstance(report, list) or not all(_number(value) and value > 0 for value in report):
-        raise HuntError(f"{where}: 'report_ibias' must be a list of positive currents")
     roles_table = take(data, "roles", dict, where)
     if not roles_table:
         raise HuntError(f"{where}: no roles")
@@ -81,14 +87,39 @@ def load(path):
         if not _number(value):
             raise HuntError(f"{where} [budget]: '{key}' must be a number, not {value!r}")
         budget[key] = float(value)
+    design = Design(path, block, topology, roles, budget)
+
+    # block figures
+    for key in sorted(required - {"resistors"}):
+        setattr(design, key, _positive(data, key, where))
+    report = data.get("report_ibias", [])
+    if not isinstance(report, list) or not all(_number(value) and value > 0 for value in report):
+        raise HuntError(f"{where}: 'report_ibias' must be a list of positive currents")
+    design.report_ibias = [float(value) for value in report]
     mismatch_corners = data.get("mismatch_corners")
     if mismatch_corners is not None and (not isinstance(mismatch_corners, list) or not mismatch_corners
                                          or not all(isinstance(name, str) for name in mismatch_corners)):
         raise HuntError(f"{where}: 'mismatch_corners' must be a list of corner names")
-    figures = {key: _positive(data, key, where) for key in sorted(required)}
-    return Design(path, block, topology, ibias, [float(value) for value in report], figures.get("input_range"),
-                  figures.get("input_capacitance"), _positive(data, "cc_um", where), roles, budget, mismatch_corners,
-                  figures.get("swing"))
+    design.mismatch_corners = mismatch_corners
+    if "window" in data:
+        design.window = take(data, "window", dict, where)
+    if "resistors" in required:
+        table = take(data, "resistors", dict, where)
+        if not table:
+            raise HuntError(f"{where}: no resistors")
+        design.resistors = {name: _resistor(name, entry, where) for name, entry in table.items()}
+    return design
+
+
+def _resistor(name, entry, where):
+    where = f"{where} [resistors.{name}]"
+    if not isinstance(entry, dict):
+        raise HuntError(f"{where} must be a table")
+    _known(entry, RESISTOR_KEYS, where)
+    sizes = {key: _positive(entry, key, where) for key in sorted(RESISTOR_KEYS)}
+    if sizes["w"] < kit.MIN_W_UM - 1e-9:
+        raise HuntError(f"{where}: w = {sizes['w']} um is below the kit's {kit.MIN_W_UM} um")
+    return sizes
 
 
 def _role(name, entry, where):
@@ -118,10 +149,11 @@ def _role(name, entry, where):
             getattr(role, key)[member] = kind(value)
     if "well" in entry:
         role.well = take(entry, "well", str, where)
-    if "saturated" in entry:
-        role.saturated = entry["saturated"]
-        if not isinstance(role.saturated, bool):
-            raise HuntError(f"{where}: 'saturated' must be true or false")
+    for flag in ("saturated", "off"):
+        if flag in entry:
+            setattr(role, flag, entry[flag])
+            if not isinstance(entry[flag], bool):
+                raise HuntError(f"{where}: '{flag}' must be true or false")
     for pair in entry.get("matched", []):
         if not isinstance(pair, str) or pair.count(":") != 1:
             raise HuntError(f"{where}: a matched pair is written 'SINK:COPY', not {pair!r}")

@@ -8,19 +8,28 @@ from hunt import kit
 from hunt.kit import HuntError
 
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+RESISTORS = ("sky130_fd_pr__res_generic_nd",)
 _SYMBOL = re.compile(r"^\{(\w+)\}$")
 
 
 @dataclass(frozen=True)
 class Element:
     name: str
-    nodes: tuple        # d g s b for a transistor, the two plates for a capacitor
+    nodes: tuple        # d g s b for a transistor, the two plates for a capacitor, two ends and body for a resistor
     model: str
     sizes: dict         # parameter -> symbol
 
     @property
     def is_transistor(self):
-        return self.model != CAPACITOR
+        return not (self.is_capacitor or self.is_resistor)
+
+    @property
+    def is_capacitor(self):
+        return self.model == CAPACITOR
+
+    @property
+    def is_resistor(self):
+        return self.model in RESISTORS
 
     def symbol(self, parameter):
         return self.sizes[parameter]
@@ -111,6 +120,9 @@ def _element(line, path):
     if model == CAPACITOR:
         if len(nodes) != 2 or set(sizes) != {"w", "l"}:
             raise HuntError(f"{path}: capacitor {name} needs two nodes and w, l")
+    elif model in RESISTORS:
+        if len(nodes) != 3 or set(sizes) != {"w", "l"}:
+            raise HuntError(f"{path}: resistor {name} needs two ends, a body node and w, l")
     else:
         kit.device_type(model)
         if len(nodes) != 4:

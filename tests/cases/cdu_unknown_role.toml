@@ -64,7 +64,22 @@ device = "pfet_01v8_lvt"
 l = 2.0
 units = {load = 8}
 
+# The bias window: the generator's lowest corner output times k must cover the all-pass peak with MS_n's margin,
+# and the CDBA with its generator must stay within 340 uA at the highest (designs/biasgen/design.md). k = 3.5
+# is chosen from the generator's schematic output at every corner. The sources below still give IB1 = 3 IBIAS,
+# which the unit's rework changes to k.
+[window]
+k = 3.5                        # IB1 / IBIAS
+peak = 25e-6                   # A, the all-pass drive into N
+msn_margin = 3e-6              # A, left in MS_n at the peak
+fixed = 10.0                   # CDBA current per IBIAS outside the FVFs (reference, buffer, boost stages)
+per_ib1 = 4.05                 # CDBA current per IB1
+generator = 40e-6              # A, the generator's own supply row
+limit = 340e-6                 # A, cdba_biased supply row
+sigma3 = 0.07                  # relative 3 sigma of the generator's output, 30 samples at tt
+
 [budget]
+supply_share = 208e-6          # A, the unit's share at the window's top: (1 + 2 + 4.05 k) x 12.1 uA
 alpha_low = 0.97
 alpha_high = 1.03
 matched_drains_mv = 20.0       # the drains of a matched pair at most this far apart

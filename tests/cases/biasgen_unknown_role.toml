@@ -1,0 +1,56 @@
+block = "biasgen"
+topology = "designs/biasgen/biasgen.spice"
+iout = 10e-6                   # A, the nominal output at tt
+output_drop = 0.6              # V below VDD, where the output is held
+
+# A unit is a kit device of two 2-um fingers unless its role says fingers = 1.
+
+[roles.mirror]
+device = "pfet_01v8_lvt"
+l = 2.5
+units = {pa = 2, pb = 2}
+
+[roles.pair]
+device = "nfet_01v8_lvt"
+l = 2.0
+units = {m1 = 20, m2 = 80, mo = 20}   # K = 4, and the output copies the diode
+
+[roles.sense]
+device = "pfet_01v8_lvt"
+l = 0.5
+fingers = 1
+saturated = false              # pulled into triode by the bleed once the core runs
+units = {sk = 1}
+
+[roles.spare]
+device = "nfet_01v8_lvt"
+l = 2.0
+units = {spare = 1}
+
+[roles.bleed]
+device = "nfet_01v8_lvt"
+l = 8.0
+fingers = 1
+saturated = false
+units = {sd = 1}
+
+[roles.inject]
+device = "pfet_01v8_lvt"
+l = 4.0
+fingers = 1
+saturated = false
+off = true
+units = {su = 1}
+
+[resistors.r1]
+w = 1.0                        # um
+l = 41.8
+
+[budget]
+iout_low = 7e-6                # A, the iref row
+iout_high = 14e-6
+supply_current = 40e-6         # A, output excluded
+saturation_margin = 0.05       # V over 2 ID / gm
+on_density = 1.0               # uA per um, at least, in every pfet that must conduct
+off_current = 0.1e-6           # A, at most, through the start-up injector once the core runs
+startup_current = 1e-6         # A, at least, into the dead core
