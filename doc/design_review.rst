@@ -285,8 +285,8 @@ until that part is built.
        ``test_the_generator_without_its_injector_prints_no_settling`` deletes
        the start-up injector (``tests/faults/biasgen_no_startup.patch``) and
        sees no figure at ss_cold with the 1 ms ramp. At tt the core starts
-       from leakage without its injector (10.02 uA), so that case is a listed
-       miss. The ``cdba_biased`` bench comes with that cell.
+       from leakage without its injector (9.97 uA, settle_us 25.15, which
+       the row's 20 us still fails), so that case is a listed miss. The ``cdba_biased`` bench comes with that cell.
    * - C2
      - The buffer is class A when it sinks. The plan's pull-down is a fixed
        nfet source set by a quiescent replica, so W can sink no more than the
@@ -395,8 +395,8 @@ with the unit's rework.
      - ``hunt.sizer.window``, run by ``hunt size cdu`` on the generator's
        output at every corner, with ``tests/test_window.py`` (each end just
        past and just inside, both orders, refusals). At k = 3.5 the window is
-       8.00 to 12.10 uA and the generator gives 8.13 (ss_cold) to 11.91 uA
-       (ff_hot). With 7% of mismatch at 3 sigma it is missed at both ends
+       8.00 to 12.10 uA and the generator gives 8.22 (ss_cold) to 11.76 uA
+       (ff_hot). With 6.6% of mismatch at 3 sigma it is missed at both ends
        (pending rows hunt:size:cdu:window_low_mismatch and
        hunt:size:cdu:window_high_mismatch).
    * - E4

@@ -51,8 +51,6 @@ def test_the_resistor_matches_ngspice_at_its_res_level(resistors, corner):
     assert biasgen.nd_ohms(1.0, 41.8, bench.corner_by_name(corner)) == pytest.approx(resistors[corner], rel=0.002)
 
 
-@pytest.mark.xfail(strict=True, reason="the pair runs in moderate inversion (M1 at gm/ID 22 against its peak of 32), "
-                                       "so the core carries 9.74 uA at tt against 8.79 uA by n UT ln(K) / R, 10.8% over")
 def test_the_ptat_current_matches_n_ut_ln_k_over_r_at_tt(biasgen_result, tmp_path):
     # the hand figure takes n from the table's highest gm/ID, UT at 27 C, K from the unit counts and R from the kit
     view = tmp_path / "biasgen.spice"
