@@ -14,8 +14,6 @@ from hunt.gmid import spice, table
 from hunt.gmid import corners as corner_list
 from hunt.kit import HuntError
 from hunt.sizer import cdu
-from hunt.sizer import design as designs
-from hunt.sizer import topology as topologies
 from hunt.sizer.cdu import Check, Result
 from hunt.sizer.circuit import Circuit
 
@@ -118,12 +116,7 @@ def ptat_estimate(slope, ohms, temp, k):
 
 # SIZING
 def size(design_path, tables_root=table.ROOT, corners=None):
-    design = designs.load(design_path)
-    if design.block != "biasgen":
-        raise HuntError(f"{design.path}: block '{design.block}' is not a bias generator")
-    topology = topologies.read(design.topology)
-    if topology.name != design.block:
-        raise HuntError(f"{design.path}: block '{design.block}', but {topology.path} holds .subckt {topology.name}")
+    design, topology = cdu.block_of(design_path, "biasgen", "a bias generator")
     for name in CORE:
         topology.element(name)
     if not any(element.is_resistor for element in topology.elements):
@@ -251,20 +244,7 @@ def mismatch_deck(netlist_path, corner, seed, copies, drop, template=MISMATCH_DE
 
 def iout_samples(netlist_path, corner, samples, folder, drop, seed=1, template=MISMATCH_DECK):
     """IOUT of SAMPLES mismatch draws, in runs of BATCH copies with seeds SEED, SEED + 1, ..."""
-    if corner.res != "nominal" or corner.cap != "nominal":
-        raise HuntError(f"the mismatch runs use the kit's nominal passives, so corner {corner.name} is not one of them")
-    folder = Path(folder)
-    batches = [min(BATCH, samples - start) for start in range(0, samples, BATCH)]
-
-    def run(batch):
-        index, copies = batch
-        where = folder / f"{corner.name}-{index}"
-        values = spice.printed(spice.run(mismatch_deck(netlist_path, corner, seed + index, copies, drop, template),
-                                         where, "biasgen_mismatch"))
-        missing = [f"iout_{copy}" for copy in range(copies) if f"iout_{copy}" not in values]
-        if missing:
-            raise HuntError(f"{where / 'biasgen_mismatch.log'} printed no {', '.join(missing[:3])}")
-        return [values[f"iout_{copy}"] for copy in range(copies)]
-
-    with ThreadPoolExecutor(max_workers=build.cores()) as pool:
-        return np.array([value for found in pool.map(run, enumerate(batches)) for value in found])
+    draws = cdu.sample_runs(corner, samples, folder, "biasgen_mismatch",
+                            lambda run_seed, copies: mismatch_deck(netlist_path, corner, run_seed, copies, drop, template),
+                            lambda copy: (f"iout_{copy}",), seed, BATCH)
+    return np.array([value for value, in draws])

@@ -8,8 +8,6 @@ from hunt.gmid import table
 from hunt.gmid import corners as corner_list
 from hunt.kit import HuntError
 from hunt.sizer import cdu
-from hunt.sizer import design as designs
-from hunt.sizer import topology as topologies
 from hunt.sizer.cdu import Check, Result
 from hunt.sizer.circuit import Circuit
 
@@ -152,12 +150,7 @@ def saturation(built, result, budget):
 
 # SIZING
 def size(design_path, tables_root=table.ROOT, corners=None):
-    design = designs.load(design_path)
-    if design.block != "buffer":
-        raise HuntError(f"{design.path}: block '{design.block}' is not a buffer")
-    topology = topologies.read(design.topology)
-    if topology.name != design.block:
-        raise HuntError(f"{design.path}: block '{design.block}', but {topology.path} holds .subckt {topology.name}")
+    design, topology = cdu.block_of(design_path, "buffer", "a buffer")
     for name in ("M1", "M3", "M1P", "M3P", *OUTPUTS):
         topology.element(name)
     roles = cdu._roles_of(design, topology)

@@ -262,11 +262,19 @@ def load_tables(corners, root):
     return {corner.name: {device: table.load(corner.name, device, root) for device in kit.DEVICES} for corner in corners}
 
 
-def size(design_path, tables_root=table.ROOT, corners=None, generator=GENERATOR_REPORT, buffer=BUFFER_REPORT):
+def block_of(design_path, block, what):
+    """The design file and topology of a block, refused unless the file is of BLOCK and the topology its .subckt."""
     design = designs.load(design_path)
+    if design.block != block:
+        raise HuntError(f"{design.path}: block '{design.block}' is not {what}")
     topology = topologies.read(design.topology)
     if topology.name != design.block:
         raise HuntError(f"{design.path}: block '{design.block}', but {topology.path} holds .subckt {topology.name}")
+    return design, topology
+
+
+def size(design_path, tables_root=table.ROOT, corners=None, generator=GENERATOR_REPORT, buffer=BUFFER_REPORT):
+    design, topology = block_of(design_path, "cdu", "a differencing unit")
     if design.window is None:
         raise HuntError(f"{design.path}: no [window], so the unit's k and the generator's window are not known")
     limits = window.parameters(design.window, f"{design.path} [window]")
@@ -577,29 +585,38 @@ def mismatch_deck(netlist_path, corner, ibias, seed, copies, template=MISMATCH_D
     return body
 
 
-def alpha_samples(netlist_path, corner, samples, folder, seed=1, ibias=10e-6, template=MISMATCH_DECK):
-    """alpha_p and alpha_n of SAMPLES mismatch draws of the unit, in runs of BATCH copies with seeds SEED, SEED + 1, ..."""
+def sample_runs(corner, samples, folder, stem, deck, names, seed=1, batch=BATCH):
+    """SAMPLES mismatch draws in runs of up to BATCH copies with seeds SEED, SEED + 1, ...
+
+    deck(seed, copies) gives a run's deck, and names(copy) the figures it prints for one copy. Returns a tuple of
+    those figures for every draw."""
     if corner.res != "nominal" or corner.cap != "nominal":
         raise HuntError(f"the mismatch runs use the kit's nominal passives, so corner {corner.name} is not one of them")
     folder = Path(folder)
-    batches = [min(BATCH, samples - start) for start in range(0, samples, BATCH)]
+    batches = [min(batch, samples - start) for start in range(0, samples, batch)]
 
-    def run(batch):
-        index, copies = batch
+    def run(job):
+        index, copies = job
         where = folder / f"{corner.name}-{index}"
-        log = spice.run(mismatch_deck(netlist_path, corner, ibias, seed + index, copies, template), where, "cdu_mismatch")
-        values = spice.printed(log)
+        values = spice.printed(spice.run(deck(seed + index, copies), where, stem))
         found = []
         for copy in range(copies):
-            missing = [name for name in (f"alpha_p_{copy}", f"alpha_n_{copy}") if name not in values]
+            missing = [name for name in names(copy) if name not in values]
             if missing:
-                raise HuntError(f"{where / 'cdu_mismatch.log'} printed no {', '.join(missing)}")
-            found.append((values[f"alpha_p_{copy}"], values[f"alpha_n_{copy}"]))
+                raise HuntError(f"{where / stem}.log printed no {', '.join(missing)}")
+            found.append(tuple(values[name] for name in names(copy)))
         return found
 
     with ThreadPoolExecutor(max_workers=build.cores()) as pool:
-        pairs = [pair for found in pool.map(run, enumerate(batches)) for pair in found]
-    return {"alpha_p": np.array([p for p, _ in pairs]), "alpha_n": np.array([n for _, n in pairs])}
+        return [draw for found in pool.map(run, enumerate(batches)) for draw in found]
+
+
+def alpha_samples(netlist_path, corner, samples, folder, seed=1, ibias=10e-6, template=MISMATCH_DECK):
+    """alpha_p and alpha_n of SAMPLES mismatch draws of the unit, in runs of BATCH copies with seeds SEED, SEED + 1, ..."""
+    draws = sample_runs(corner, samples, folder, "cdu_mismatch",
+                        lambda run_seed, copies: mismatch_deck(netlist_path, corner, ibias, run_seed, copies, template),
+                        lambda copy: (f"alpha_p_{copy}", f"alpha_n_{copy}"), seed)
+    return {"alpha_p": np.array([p for p, _ in draws]), "alpha_n": np.array([n for _, n in draws])}
 
 
 def analysis_at(result, point):

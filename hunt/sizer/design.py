@@ -113,9 +113,7 @@ def load(path):
 
 def _resistor(name, entry, where):
     where = f"{where} [resistors.{name}]"
-    if not isinstance(entry, dict):
-        raise HuntError(f"{where} must be a table")
-    _known(entry, RESISTOR_KEYS, where)
+    _entry(entry, RESISTOR_KEYS, where)
     sizes = {key: _positive(entry, key, where) for key in sorted(RESISTOR_KEYS)}
     if sizes["w"] < kit.MIN_W_UM - 1e-9:
         raise HuntError(f"{where}: w = {sizes['w']} um is below the kit's {kit.MIN_W_UM} um")
@@ -124,9 +122,7 @@ def _resistor(name, entry, where):
 
 def _role(name, entry, where):
     where = f"{where} [roles.{name}]"
-    if not isinstance(entry, dict):
-        raise HuntError(f"{where} must be a table")
-    _known(entry, ROLE_KEYS, where)
+    _entry(entry, ROLE_KEYS, where)
     device = kit.device_type(take(entry, "device", str, where))
     l = take(entry, "l", float, where)
     kit.check_size(kit.UNIT_FINGER_W_UM, l)
@@ -161,6 +157,12 @@ def _role(name, entry, where):
     if role.members and role.gm_id is None:
         raise HuntError(f"{where}: a family with members needs the gm_id that sets its unit current")
     return role
+
+
+def _entry(entry, keys, where):
+    if not isinstance(entry, dict):
+        raise HuntError(f"{where} must be a table")
+    _known(entry, keys, where)
 
 
 def _known(table, keys, where):

@@ -18,15 +18,15 @@ The topology is `biasgen.spice` and the sizes are in `biasgen.toml`. A unit is a
 | M2 | pair, nfet over R1 | 640 | 4 | 9.7 uA |
 | MO | pair, nfet output | 160 | 4 | 10.0 uA |
 | R1 | `sky130_fd_pr__res_generic_nd` | 1 | 41.3 | 4.87 kohm |
-| SK | sense, pfet | 2 | 0.5 | 4 to 7 uA, in triode |
+| SK | sense, pfet | 2 | 0.5 | 4.0 uA, in triode |
 | SD1 to SD4 | bleed, nfet chain, gates at VDD | 2 | 8 each | the same |
 | SU | inject, pfet | 2 | 4 | off, 9 pA |
 
 The start-up works like this:
 
 - While the core is dead, PG sits at VDD, so SK is off and the bleed chain pulls node S low. SU then conducts from VDD into NG, the nfet gate line, with 3.4 uA (sf_cold) to 11.1 uA (ff_hot).
-- Once the core conducts, SK copies the core's pfet current, which exceeds what the bleed chain can sink, so S rises to within 20 to 70 mV of VDD and SU turns off.
-- The bleed chain then carries 4 to 7 uA, which counts in the supply current.
+- Once the core conducts, SK copies the core's pfet current, which exceeds what the bleed chain can sink, so S rises to within 42 to 81 mV of VDD and SU turns off.
+- The bleed chain then carries 2.7 to 6.7 uA, which counts in the supply current.
 
 Every pfet that must conduct runs at 1 uA per um or more (1.02 uA per um in PA at ss_cold is the lowest). SU, the pfet that must be off, leaks 1.6 nA at ff_hot, 0.014% of IOUT. The kit's fs corner at 85 C is not among the locked corners and has no tables, so the sizer does not check it. A one-off ngspice run there (fs, 85 C, 1.14 V) gave 3.6 nA.
 
