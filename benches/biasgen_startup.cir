@@ -15,7 +15,9 @@ xdut vdd vss iout biasgen
 bhold hold 0 v = max(v(vdd) - 0.6, v(vss))
 vout hold iout 0
 
-.tran 0.1u {ramp + window} 0 0.1u
+* The largest step is a thousandth of the ramp, and 0.1 us at least, so settle_us is resolved to 1 us
+* after the 1 ms ramp.
+.tran 0.1u {ramp + window} 0 {max(0.1u, ramp / 1000)}
 
 .control
 save vout#branch

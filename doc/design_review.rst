@@ -285,7 +285,7 @@ until that part is built.
        ``test_the_generator_without_its_injector_prints_no_settling`` deletes
        the start-up injector (``tests/faults/biasgen_no_startup.patch``) and
        sees no figure at ss_cold with the 1 ms ramp. At tt the core starts
-       from leakage without its injector (9.97 uA, settle_us 25.15, which
+       from leakage without its injector (9.98 uA, settle_us 24.68, which
        the row's 20 us still fails), so that case is a listed miss. The ``cdba_biased`` bench comes with that cell.
    * - C2
      - The buffer is class A when it sinks. The plan's pull-down is a fixed

@@ -43,7 +43,7 @@ def test_the_generator_settles_after_every_ramp(tmp_path):
 # current is the M2/M1 width ratio, so leakage starts it on the 1 ms ramp at tt. It stayed off at every cold
 # corner, so ss_cold holds the gate.
 @pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="starts from leakage at tt: 9.97 uA, settle_us 25.15")),
+    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="starts from leakage at tt: 9.98 uA, settle_us 24.68")),
     "ss_cold",
 ])
 def test_the_generator_without_its_injector_prints_no_settling(corner, tmp_path):

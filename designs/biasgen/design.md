@@ -121,6 +121,6 @@ These ran once in ngspice outside CI, on the generated netlist, with the dc and 
 
 ## Misses
 
-- Without its injector, the core starts from leakage at tt on the 1 ms ramp (9.97 uA, settle_us 25.15), so the bench prints a figure and the start-up fault is caught without a figure only at the cold corners. The row's 20 us would still fail it there. `test_the_generator_without_its_injector_prints_no_settling[tt]` is a strict expected failure. At ss_hot and ff_hot the core also starts on its own on the 1 ms ramp.
+- Without its injector, the core starts from leakage at tt on the 1 ms ramp (9.98 uA, settle_us 24.68), so the bench prints a figure and the start-up fault is caught without a figure only at the cold corners. The row's 20 us would still fail it there. `test_the_generator_without_its_injector_prints_no_settling[tt]` is a strict expected failure. At ss_hot and ff_hot the core also starts on its own on the 1 ms ramp.
 - The window with mismatch, above.
 - The layout is not drawn. Every row of `signoff/biasgen.toml` holds on the schematic only, as its ROW/schematic item.
