@@ -8,9 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from hunt import bench, netlist
-from hunt.gmid import build
-
-from hunt.gmid import spice, table
+from hunt.gmid import build, spice, table
 from hunt.gmid import corners as corner_list
 from hunt.kit import HuntError
 from hunt.sizer import cdu
@@ -171,7 +169,7 @@ def _analyse(result, tables, corner):
                "off_current": sum(built.points[device].id for device in off)}
     figures.update({f"{name.lower()}_ohms": value for name, value in resistors.items()})
 
-    # the start-up's current into the dead core
+    # the start-up's current into the dead core, its nfet gates at VSS and its pfet gates at VDD
     dead = circuit(result.devices, design, topology, tables, corner,
                    {"ng": -corner.vdd / 2, "pg": corner.vdd / 2})
     dead.solve(guess=guess(corner))
