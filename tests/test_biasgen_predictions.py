@@ -3,9 +3,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from hunt import bench, netlist, reading
+from hunt import bench, netlist
 from hunt.gmid import build, corners
 from hunt.sizer import biasgen
+from hunt.sizer.design import load as load_design
 
 CORNERS = [corner.name for corner in corners.read_corners()]
 BOLTZMANN_Q = 8.617333e-5
@@ -14,7 +15,7 @@ BOLTZMANN_Q = 8.617333e-5
 @pytest.fixture(scope="module")
 def measured(biasgen_result, tmp_path_factory):
     folder = tmp_path_factory.mktemp("biasgen")
-    return biasgen.measure(biasgen_result, [(corner, "dc", {}) for corner in CORNERS], folder, "test")
+    return biasgen.measure(biasgen_result, [((corner, None), "dc", {}) for corner in CORNERS], folder, "test")
 
 
 @pytest.fixture(scope="module")
@@ -36,14 +37,14 @@ def analysis(result, corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_iout_is_predicted_within_3_percent(biasgen_result, measured, corner):
     predicted = analysis(biasgen_result, corner)["figures"]["iout"] * 1e6
-    simulated = measured[corner, "dc", "plain"]["iref_ua"]
+    simulated = measured[(corner, None), "plain"]["iref_ua"]
     assert predicted == pytest.approx(simulated, rel=0.03)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_the_supply_current_is_predicted_within_3_percent(biasgen_result, measured, corner):
     predicted = analysis(biasgen_result, corner)["figures"]["supply_current"] * 1e6
-    assert predicted == pytest.approx(measured[corner, "dc", "plain"]["idd_ua"], rel=0.03)
+    assert predicted == pytest.approx(measured[(corner, None), "plain"]["idd_ua"], rel=0.03)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -73,6 +74,6 @@ def test_the_windows_mismatch_figure_matches_30_samples_at_tt(biasgen_result, tm
                                          biasgen_result.design.resistors))
     samples = biasgen.iout_samples(view, bench.corner_by_name("tt"), 30, tmp_path / "mismatch",
                                    biasgen_result.design.output_drop)
-    recorded = reading.read("designs/cdu/cdu.toml", "design file")["window"]["sigma3"]
+    recorded = load_design("designs/cdu/cdu.toml").window.sigma3
     assert 3 * samples.std(ddof=1) / samples.mean() == pytest.approx(recorded, rel=0.1)
     assert samples.mean() == pytest.approx(analysis(biasgen_result, "tt")["figures"]["iout"], rel=0.02)

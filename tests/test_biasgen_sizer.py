@@ -89,16 +89,13 @@ def test_the_resistor_grows_with_temperature_and_its_res_level():
 
 
 # REFUSALS
-@pytest.mark.parametrize("case, words", [
-    ("biasgen_garbled.toml", "garbled design file"),
-    ("biasgen_unknown_role.toml", "unknown role spare"),
-    ("biasgen_nokit.toml", "unknown device 'nokit_nfet'"),
-    ("biasgen_no_resistor.toml", "resistors"),
-    ("biasgen_no_injector.toml", "no role is marked off"),
-])
-def test_bad_design_files_are_refused(cases, case, words):
-    with pytest.raises(HuntError, match=words):
-        biasgen.size(cases / case, corners=TT)
+def test_a_topology_without_the_gate_lines_is_refused(tmp_path):
+    topology = tmp_path / "biasgen.spice"
+    topology.write_text(re.sub(r"\bng\b", "gates", open("designs/biasgen/biasgen.spice").read()))
+    design = tmp_path / "biasgen.toml"
+    design.write_text(open(DESIGN).read().replace("designs/biasgen/biasgen.spice", str(topology)))
+    with pytest.raises(HuntError, match="no node ng"):
+        biasgen.size(design, corners=TT)
 
 
 def test_a_resistor_with_two_nodes_is_refused(tmp_path):

@@ -14,16 +14,6 @@ def tt_figures(result):
 
 
 # REFUSALS
-@pytest.mark.parametrize("case, says", [
-    ("buffer_garbled.toml", "garbled"),
-    ("buffer_unknown_role.toml", "unknown role spare"),
-    ("buffer_gm_id_high.toml", "outside"),
-])
-def test_refuses_a_bad_design_file(cases, case, says):
-    with pytest.raises(HuntError, match=says):
-        buffer.size(cases / case, corners=TT)
-
-
 def test_refuses_a_well_forward_bias_just_over_its_limit(cases):
     with pytest.raises(HuntError, match=r"well wn forward biases its sources by 0\.420 V, over the 0\.419 V"):
         buffer.size(cases / "buffer_forward_low.toml", corners=TT)

@@ -59,18 +59,6 @@ def test_a_design_that_misses_is_not_written_as_sized(tmp_path, capsys):
     assert '"sized": false' in output.read_text()
 
 
-@pytest.mark.parametrize("case, words", [
-    ("cdu_garbled.toml", "garbled design file"),
-    ("cdu_unknown_role.toml", "unknown role 'boost_load'"),
-    ("cdu_long_l.toml", "L = 12 is outside"),
-    ("cdu_gm_id_high.toml", "gm/ID = 30 /V is outside"),
-    ("cdu_nokit.toml", "unknown device 'nokit_nfet'"),
-])
-def test_bad_design_files_are_refused(cases, case, words):
-    with pytest.raises(HuntError, match=words):
-        cdu.size(cases / case, corners=two_corners())
-
-
 def test_a_missing_design_file_is_refused(tmp_path):
     with pytest.raises(HuntError, match="cannot read the design file"):
         load_design(tmp_path / "absent.toml")

@@ -2,13 +2,11 @@
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from hunt import bench, netlist
-from hunt.gmid import build, spice, table
+from hunt.gmid import spice, table
 from hunt.gmid import corners as corner_list
 from hunt.kit import HuntError
 from hunt.sizer import cdu
@@ -17,6 +15,7 @@ from hunt.sizer.circuit import Circuit
 
 PROBED = {}                                      # no loop of the generator is broken for a bench
 CORE = ("M1", "M2")                              # the pair, the second one K times wider and over the resistor
+DEAD = {"ng": "vss", "pg": "vdd"}                # the zero-current state: the nfet gates at VSS, the pfet gates at VDD
 TNOM = 27.0                                      # C; ngspice ignores the kit's tref = 30 on its resistor models
 BOLTZMANN_Q = 8.617333e-5                        # V per kelvin
 
@@ -117,6 +116,10 @@ def size(design_path, tables_root=table.ROOT, corners=None):
     design, topology = cdu.block_of(design_path, "biasgen", "a bias generator")
     for name in CORE:
         topology.element(name)
+    nodes = {node for element in topology.elements for node in element.nodes}
+    absent = sorted(set(DEAD) - nodes)
+    if absent:
+        raise HuntError(f"{topology.path}: no node {', '.join(absent)}, so the dead core cannot be held for the start-up")
     if not any(element.is_resistor for element in topology.elements):
         raise HuntError(f"{topology.path}: a beta multiplier needs its resistor")
     unused = sorted(set(design.resistors) - {element.name.lower() for element in topology.elements if element.is_resistor})
@@ -169,9 +172,9 @@ def _analyse(result, tables, corner):
                "off_current": sum(built.points[device].id for device in off)}
     figures.update({f"{name.lower()}_ohms": value for name, value in resistors.items()})
 
-    # the start-up's current into the dead core, its nfet gates at VSS and its pfet gates at VDD
-    dead = circuit(result.devices, design, topology, tables, corner,
-                   {"ng": -corner.vdd / 2, "pg": corner.vdd / 2})
+    # the start-up's current into the dead core
+    rails = {"vss": -corner.vdd / 2, "vdd": corner.vdd / 2}
+    dead = circuit(result.devices, design, topology, tables, corner, {node: rails[rail] for node, rail in DEAD.items()})
     dead.solve(guess=guess(corner))
     figures["startup_current"] = sum(dead.points[device].id for device in off)
 
@@ -200,26 +203,17 @@ def _analyse(result, tables, corner):
 
 
 # BENCHES
-BENCHES = {"dc": "benches/biasgen_dc.cir", "startup": "benches/biasgen_startup.cir"}
+BENCHES = {"dc": ("benches/biasgen_dc.cir", False), "startup": ("benches/biasgen_startup.cir", False)}
+
+
+def values_of(extra):
+    return "-".join(f"{key}{value:g}" for key, value in extra.items()) or "plain"
 
 
 def measure(result, jobs, folder, generator):
-    """The generator's own benches on RESULT's netlist, each job (corner, bench, params), in parallel up to the cores.
-
-    Returns the printed figures by (corner, bench, the params' values joined)."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    view = folder / f"{result.topology.name}.spice"
-    view.write_text(netlist.block_subckt(result.topology, result.devices, None, generator, None, result.design.resistors))
-
-    def run(job):
-        corner, name, params = job
-        tag = "-".join(f"{key}{value:g}" for key, value in params.items()) or "plain"
-        where = folder / f"{corner}-{name}-{tag}"
-        return (corner, name, tag), bench.run(BENCHES[name], bench.corner_by_name(corner), [view], where, params=params)
-
-    with ThreadPoolExecutor(max_workers=build.cores()) as pool:
-        return dict(pool.map(run, jobs))
+    """The generator's own benches on RESULT's netlist, each job ((corner, None), bench, params), as cdu.measure
+    runs them; tags carry the parameters' values."""
+    return cdu.measure(result, jobs, folder, generator, BENCHES, PROBED, values_of)
 
 
 # MISMATCH

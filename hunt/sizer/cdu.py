@@ -277,7 +277,6 @@ def size(design_path, tables_root=table.ROOT, corners=None, generator=GENERATOR_
     design, topology = block_of(design_path, "cdu", "a differencing unit")
     if design.window is None:
         raise HuntError(f"{design.path}: no [window], so the unit's k and the generator's window are not known")
-    limits = window.parameters(design.window, f"{design.path} [window]")
     outputs = window.generator_outputs(generator)
     spread = window.buffer_spread(buffer)
     roles = _roles_of(design, topology)
@@ -285,7 +284,7 @@ def size(design_path, tables_root=table.ROOT, corners=None, generator=GENERATOR_
     absent = sorted({corner.name for corner in corners} - set(outputs))
     if absent:
         raise HuntError(f"{generator} has no output at {', '.join(absent)}")
-    design.generator_outputs = {corner.name: outputs[corner.name] for corner in corners}
+    outputs = {corner.name: outputs[corner.name] for corner in corners}
     tables = load_tables(corners, tables_root)
     coefficients = mismatch.load(tables_root)
     units = _units(design, topology, roles, tables)
@@ -303,7 +302,7 @@ def size(design_path, tables_root=table.ROOT, corners=None, generator=GENERATOR_
     # the table's lengths at the role's gm/ID, whose 3-sigma spread fits what is left of the alpha window.
     devices = devices_of(design, topology, roles, units, lengths)
     first = Result(design, topology, devices, cc, dict(units), dict(lengths))
-    _analyse(first, tables, corners, coefficients, sink_role)
+    _analyse(first, tables, corners, coefficients, sink_role, outputs)
     rooms = {}
     for analysis in first.analyses:
         if analysis["ibias"] != design.ibias:
@@ -317,19 +316,19 @@ def size(design_path, tables_root=table.ROOT, corners=None, generator=GENERATOR_
         raise HuntError(f"{design.path}: mismatch_corners names {', '.join(unknown)}, which the limits do not")
     choice = _sink_area(tables, coefficients, sink_role, ib1, [corner for corner in corners if corner.name in chosen], rooms)
     if choice is None:
-        _window(first, limits, spread, source_role)
+        _window(first, outputs, spread, source_role)
         return first
     lengths[sink_role.name], units["sink"] = choice
     devices = devices_of(design, topology, roles, units, lengths)
     result = Result(design, topology, devices, cc, dict(units), dict(lengths))
-    _analyse(result, tables, corners, coefficients, sink_role)
-    _window(result, limits, spread, source_role)
+    _analyse(result, tables, corners, coefficients, sink_role, outputs)
+    _window(result, outputs, spread, source_role)
     return result
 
 
-def _window(result, limits, spread, source_role):
-    """The generator's output against the window of the unit's k, at its corners and with its mismatch, and k itself."""
-    outputs = result.design.generator_outputs
+def _window(result, outputs, spread, source_role):
+    """The generator's OUTPUTS against the window of the unit's k, at its corners and with its mismatch, and k itself."""
+    limits = result.design.window
     found = {}
     for label, sigma3 in (("", 0.0), (" mismatch", limits.sigma3)):
         checked = window.check(outputs, dataclasses.replace(limits, sigma3=sigma3), spread)
@@ -401,20 +400,19 @@ def mirror_spreads(built, devices, tables, corner, coefficients, role):
 
 
 def runs_of(design, corners, reported):
-    """(corner, IBIAS) of every corner at the design's IBIAS, then the reported IBIAS at the REPORTED corners, then
-    every corner at the generator's output there, where the design has one."""
+    """(corner, IBIAS) of every corner at the design's IBIAS, then the reported IBIAS at the REPORTED corners."""
     runs = [(corner, design.ibias) for corner in corners]
-    runs += [(corner, ibias) for ibias in design.report_ibias for corner in corners if corner.name in reported]
-    outputs = design.generator_outputs or {}
-    return runs + [(corner, outputs[corner.name]) for corner in corners if corner.name in outputs]
+    return runs + [(corner, ibias) for ibias in design.report_ibias for corner in corners if corner.name in reported]
 
 
-def _analyse(result, tables, corners, coefficients, sink_role):
+def _analyse(result, tables, corners, coefficients, sink_role, outputs):
+    """Every run of runs_of, then every corner at the generator's OUTPUTS there, where only AT_GENERATOR is held."""
     design = result.design
     budget = design.budget
-    runs = runs_of(design, corners, REPORT_CORNERS)
+    runs = [(corner, ibias, False) for corner, ibias in runs_of(design, corners, REPORT_CORNERS)]
+    runs += [(corner, outputs[corner.name], True) for corner in corners]
     solved = {}
-    for corner, ibias in runs:
+    for corner, ibias, generated in runs:
         cc = result.cc_farad[corner.cap]
         built = circuit(result.devices, result.topology, tables, corner, ibias, cc)
         try:
@@ -424,9 +422,8 @@ def _analyse(result, tables, corners, coefficients, sink_role):
         predicted = figures(built, design.input_capacitance)
         analysis = {"corner": corner.name, "ibias": ibias, "voltages": built.voltages, "figures": predicted,
                     "devices": {}}
-        nominal = ibias == design.ibias
-        generated = math.isclose(ibias, (design.generator_outputs or {}).get(corner.name, math.nan))
-        analysis["generator"] = generated and not nominal
+        nominal = ibias == design.ibias and not generated
+        analysis["generator"] = generated
         checks = []
 
         def check(figure, value, limit, margin):
@@ -534,7 +531,7 @@ def names_of(extra):
 def measure(result, jobs, folder, generator, benches=None, probes=None, tag=names_of):
     """A block's own benches on RESULT's netlist, each job (point, bench, params), in parallel up to the cores.
 
-    benches and probes default to the unit's. Returns the printed figures by (point, tag), where the tag names the
+    A point is (corner, IBIAS), and a block with no IBIAS pin gives None. benches and probes default to the unit's. Returns the printed figures by (point, tag), where the tag names the
     job's extra parameters or is "plain"."""
     benches = benches or BENCHES
     probes = probes or PROBED
@@ -551,9 +548,12 @@ def measure(result, jobs, folder, generator, benches=None, probes=None, tag=name
         (corner, ibias), name, extra = job
         deck, probed = benches[name]
         tag_of = tag(extra)
-        where = folder / f"{corner}-{ibias * 1e6:g}uA-{name}-{tag_of}"
+        if ibias is None:
+            where, params = folder / f"{corner}-{name}-{tag_of}", extra
+        else:
+            where, params = folder / f"{corner}-{ibias * 1e6:g}uA-{name}-{tag_of}", {"ibias": ibias, **extra}
         return (corner, ibias), tag_of, bench.run(deck, bench.corner_by_name(corner), [views[probed]], where,
-                                                  params={"ibias": ibias, **extra})
+                                                  params=params)
 
     found = {}
     with ThreadPoolExecutor(max_workers=build.cores()) as pool:

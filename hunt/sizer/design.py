@@ -6,12 +6,13 @@ from pathlib import Path
 from hunt import kit
 from hunt.kit import HuntError
 from hunt.reading import read, take
+from hunt.sizer import window
 
 TOP_KEYS = {"block", "topology", "roles", "budget"}
 BLOCK_KEYS = {   # required, then optional, per block
     "cdu": ({"ibias", "cc_um", "input_range", "input_capacitance"}, {"report_ibias", "mismatch_corners", "window"}),
     "buffer": ({"ibias", "cc_um", "swing"}, {"report_ibias"}),
-    "biasgen": ({"iout", "output_drop", "resistors"}, set()),
+    "biasgen": ({"output_drop", "resistors"}, set()),
 }
 ROLE_KEYS = {"device", "l", "fingers", "gm_id", "members", "units", "well", "matched", "saturated", "off"}
 RESISTOR_KEYS = {"w", "l"}
@@ -54,11 +55,9 @@ class Design:
     cc_um: float = None
     mismatch_corners: list = None    # where the matched area must fit the alpha window; every corner when None
     swing: float = None              # V, the level of Z and W either side of AGND where the buffer is checked
-    iout: float = None               # A, a generator's nominal output
     output_drop: float = None        # V below VDD where a generator's output is held
     resistors: dict = field(default_factory=dict)   # name -> {"w": um, "l": um}
-    window: dict = None              # the bias window's parameters, read by hunt.sizer.window
-    generator_outputs: dict = None   # A by corner, the bias generator's output, set by the unit's sizer
+    window: object = None            # the bias window's parameters (hunt.sizer.window.Parameters)
 
 
 def load(path):
@@ -102,7 +101,7 @@ def load(path):
         raise HuntError(f"{where}: 'mismatch_corners' must be a list of corner names")
     design.mismatch_corners = mismatch_corners
     if "window" in data:
-        design.window = take(data, "window", dict, where)
+        design.window = window.parameters(data["window"], where)
     if "resistors" in required:
         table = take(data, "resistors", dict, where)
         if not table:

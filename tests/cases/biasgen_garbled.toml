@@ -1,6 +1,5 @@
 block = "biasgen"
 topology = "designs/biasgen/biasgen.spice"
-iout = 10e-6                   # A, the nominal output at tt
 output_drop = 0.6              # V below VDD, where the output is held
 
 # A unit is a kit device of two 2-um fingers unless its role says fingers = 1.
