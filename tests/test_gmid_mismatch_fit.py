@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -174,3 +175,124 @@ def test_ratios_refuse_bad_inputs(tmp_path):
         fit.gm_ratio("pfet_01v8_lvt", 4.0, 1.0, float("nan"))
     with pytest.raises(HuntError, match="outside the mismatch fit"):
         fit.gm_ratio("pfet_01v8_lvt", 4.0, 4.01, 2.5)
+
+
+# FIT FILE ENTRIES
+TABLES = Path(__file__).parents[1] / "build" / "gmid"
+
+
+def real_fit():
+    return json.loads((TABLES / mismatch.FILE).read_text())
+
+
+def changed(folder, device, key, value):
+    """The real fit with one field of DEVICE set to VALUE, written to FOLDER."""
+    data = real_fit()
+    if key is None:
+        data["devices"][device] = value
+    elif isinstance(value, tuple):
+        index, entry = value
+        data["devices"][device][key][index] = entry
+    else:
+        data["devices"][device][key] = value
+    (folder / mismatch.FILE).write_text(json.dumps(data))
+    return folder
+
+
+def refused(folder, device, field):
+    with pytest.raises(HuntError) as raised:
+        mismatch.load(folder)
+    message = str(raised.value)
+    assert str(folder / mismatch.FILE) in message and device in message and field in message, message
+    return message
+
+
+def test_real_fit_loads():
+    fit = mismatch.load(TABLES)
+    for device in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
+        avt, abeta, correlation = fit.coefficients(device, 1.0)
+        assert avt > 0 and abeta >= 0 and -1 <= correlation <= 1
+
+
+def test_absent_device_is_refused_when_asked_for(tmp_path):
+    data = real_fit()
+    del data["devices"]["pfet_01v8_lvt"]
+    (tmp_path / mismatch.FILE).write_text(json.dumps(data))
+    fit = mismatch.load(tmp_path)
+    assert fit.coefficients("nfet_01v8_lvt", 1.0)[0] > 0
+    with pytest.raises(HuntError, match="no mismatch fit for pfet_01v8_lvt"):
+        fit.coefficients("pfet_01v8_lvt", 1.0)
+
+
+@pytest.mark.parametrize("entry", [[1.0, 2.0], "nfet", None])
+def test_entry_that_is_not_a_table_is_refused(tmp_path, entry):
+    assert "a table expected" in refused(changed(tmp_path, "nfet_01v8_lvt", None, entry), "nfet_01v8_lvt", "table")
+
+
+@pytest.mark.parametrize("key", mismatch.COLUMNS)
+@pytest.mark.parametrize("column", [7.0, "7.0", None, {"0": 7.0}, []])
+def test_column_that_is_not_a_list_is_refused(tmp_path, key, column):
+    refused(changed(tmp_path, "pfet_01v8_lvt", key, column), "pfet_01v8_lvt", f"{key} must be a list of numbers")
+
+
+@pytest.mark.parametrize("key", mismatch.COLUMNS)
+def test_missing_column_is_refused(tmp_path, key):
+    data = real_fit()
+    del data["devices"]["nfet_01v8_lvt"][key]
+    (tmp_path / mismatch.FILE).write_text(json.dumps(data))
+    refused(tmp_path, "nfet_01v8_lvt", f"{key} must be a list of numbers, not null")
+
+
+@pytest.mark.parametrize("key", mismatch.COLUMNS[1:])
+def test_short_column_is_refused(tmp_path, key):
+    column = real_fit()["devices"]["nfet_01v8_lvt"][key][:-1]
+    refused(changed(tmp_path, "nfet_01v8_lvt", key, column), "nfet_01v8_lvt", f"{key} has 5 entries against 6 lengths")
+
+
+@pytest.mark.parametrize("key", mismatch.COLUMNS)
+@pytest.mark.parametrize("entry, shown", [("0.5", '"0.5"'), (True, "true"), (None, "null"), ([0.5], "[0.5]"),
+                                          (float("nan"), "NaN"), (float("inf"), "Infinity"),
+                                          (float("-inf"), "-Infinity")])
+def test_entry_that_is_not_a_number_is_refused(tmp_path, key, entry, shown):
+    folder = changed(tmp_path, "pfet_01v8_lvt", key, (2, entry))
+    refused(folder, "pfet_01v8_lvt", f"{key}[2] is {shown}, not a finite number")
+
+
+@pytest.mark.parametrize("key", ["avt_mv_um", "abeta_pct_um"])
+def test_negative_coefficient_is_refused(tmp_path, key):
+    refused(changed(tmp_path, "nfet_01v8_lvt", key, (3, -1e-9)), "nfet_01v8_lvt", f"{key}[3] is -1e-09")
+
+
+def test_fit_without_threshold_spread_is_refused(tmp_path):
+    refused(changed(tmp_path, "pfet_01v8_lvt", "avt_mv_um", (0, 0.0)), "pfet_01v8_lvt", "avt_mv_um[0] is 0")
+    assert mismatch.load(changed(tmp_path, "pfet_01v8_lvt", "avt_mv_um", (0, 1e-9))).coefficients("pfet_01v8_lvt", 0.35)[0] == 1e-9
+
+
+def test_beta_spread_of_zero_is_kept(tmp_path):
+    fit = mismatch.load(changed(tmp_path, "nfet_01v8_lvt", "abeta_pct_um", (0, 0)))
+    assert fit.coefficients("nfet_01v8_lvt", 0.35)[1] == 0
+
+
+@pytest.mark.parametrize("correlation", [1.5, -1.5, 1 + 1e-12, -1 - 1e-12])
+def test_correlation_past_one_is_refused(tmp_path, correlation):
+    refused(changed(tmp_path, "pfet_01v8_lvt", "correlation", (1, correlation)), "pfet_01v8_lvt",
+            f"correlation[1] is {correlation:g}, outside -1 to +1")
+
+
+@pytest.mark.parametrize("correlation", [1.0, -1.0])
+def test_correlation_of_one_is_kept(tmp_path, correlation):
+    fit = mismatch.load(changed(tmp_path, "pfet_01v8_lvt", "correlation", (1, correlation)))
+    assert fit.coefficients("pfet_01v8_lvt", 0.5)[2] == correlation
+
+
+@pytest.mark.parametrize("lengths", [[0.5, 0.35, 1.0, 2.0, 4.0, 8.0], [0.35, 0.5, 1.0, 2.0, 8.0, 4.0],
+                                     [0.35, 0.5, 1.0, 1.0, 4.0, 8.0], [0.0, 0.5, 1.0, 2.0, 4.0, 8.0],
+                                     [-0.35, 0.5, 1.0, 2.0, 4.0, 8.0]])
+def test_lengths_out_of_order_or_not_positive_are_refused(tmp_path, lengths):
+    refused(changed(tmp_path, "nfet_01v8_lvt", "lengths", lengths), "nfet_01v8_lvt",
+            "lengths must be positive and strictly increasing")
+
+
+def test_lengths_just_apart_are_kept(tmp_path):
+    fit = mismatch.load(changed(tmp_path, "nfet_01v8_lvt", "lengths", [1e-9, 0.5, 1.0, 2.0, 4.0, 4.0 + 1e-9]))
+    assert fit.coefficients("nfet_01v8_lvt", 1.0)[0] > 0

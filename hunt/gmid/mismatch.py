@@ -15,6 +15,7 @@ from hunt.kit import HuntError
 DECK = Path(__file__).parent / "decks" / "mismatch.cir"
 FILE = "mismatch.json"
 FORMAT = 1
+COLUMNS = ("lengths", "avt_mv_um", "abeta_pct_um", "correlation")
 
 
 @dataclass(frozen=True)
@@ -213,7 +214,40 @@ def load(root):
     if not isinstance(data, dict) or data.get("format") != FORMAT or not isinstance(data.get("devices"), dict):
         raise HuntError(f"{path}: garbled mismatch fit (format {FORMAT} expected)")
     for name, entry in data["devices"].items():
-        columns = [entry.get(key) for key in ("lengths", "avt_mv_um", "abeta_pct_um", "correlation")]
-        if not all(isinstance(column, list) and len(column) == len(columns[0]) > 0 for column in columns):
-            raise HuntError(f"{path}: garbled mismatch fit for {name}")
+        _check(path, name, entry)
     return Mismatch(path, data)
+
+
+def _check(path, name, entry):
+    def refuse(problem):
+        raise HuntError(f"{path}: garbled mismatch fit for {name} ({problem})")
+
+    if not isinstance(entry, dict):
+        refuse(f"a table expected, not {json.dumps(entry)}")
+
+    # Columns
+    for key in COLUMNS:
+        column = entry.get(key)
+        if not isinstance(column, list) or not column:
+            refuse(f"{key} must be a list of numbers, not {json.dumps(column)}")
+        if len(column) != len(entry["lengths"]):
+            refuse(f"{key} has {len(column)} entries against {len(entry['lengths'])} lengths")
+
+        # json reads NaN and Infinity as floats, and a bool is an int to Python.
+        for index, value in enumerate(column):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                refuse(f"{key}[{index}] is {json.dumps(value)}, not a finite number")
+
+    # Values
+    lengths = entry["lengths"]
+    if lengths[0] <= 0 or any(later <= earlier for earlier, later in zip(lengths, lengths[1:])):
+        refuse(f"lengths must be positive and strictly increasing, not {lengths}")
+    for index, value in enumerate(entry["avt_mv_um"]):
+        if value <= 0:
+            refuse(f"avt_mv_um[{index}] is {value:g}, and a threshold spread must be above zero")
+    for index, value in enumerate(entry["abeta_pct_um"]):
+        if value < 0:
+            refuse(f"abeta_pct_um[{index}] is {value:g}, below zero")
+    for index, value in enumerate(entry["correlation"]):
+        if not -1 <= value <= 1:
+            refuse(f"correlation[{index}] is {value:g}, outside -1 to +1")
