@@ -15,7 +15,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sample_pair.spice bui
   build/netlist/buffer.spice build/netlist/biasgen.spice
 SAMPLES := build/gds/samples/.written
 
-.PHONY: all venv tables plots accuracy bench size views netlists lock test signoff samples-signoff clean cdu-op cdu-study
+.PHONY: all venv tables plots accuracy bench size views netlists lock test signoff samples-signoff clean cdu-op cdu-study \
+  biasgen-montecarlo biasgen-study
 
 .DELETE_ON_ERROR:
 
@@ -121,3 +122,12 @@ cdu-op:
 # the gain-enhanced FVF study, outside CI
 cdu-study: $(VENV)/.installed
 	$(VENV)/bin/python benches/cdu_study.py
+
+# the generator's IOUT over 200 mismatch draws at four corners on the committed netlist, outside CI;
+# the tests read the committed results and refuse them once the netlist changes
+biasgen-montecarlo: $(VENV)/.installed
+	$(HUNT) montecarlo biasgen -o tests/cases/biasgen_montecarlo.txt
+
+# the generator's spread by device group, supply step and resistor levels, outside CI
+biasgen-study: $(TABLES)
+	$(VENV)/bin/python benches/biasgen_study.py

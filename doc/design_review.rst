@@ -25,6 +25,10 @@ gm/ID tables, and the differencing unit as a sized schematic:
   chosen by the study in ``doc/cdu_study.md``, sized at every corner by
   ``hunt size cdu`` and held against its own ngspice benches in
   ``tests/test_cdu_predictions.py``
+- the class-AB buffer, sized at every corner by ``hunt size buffer``
+- the bias generator, sized at every corner with its mismatch predicted by
+  ``hunt size biasgen`` and run on the schematic through
+  ``signoff/biasgen.toml``
 
 The unit misses some of its targets at some corners (the copies' saturation
 at ±25 uA at ss_hot, VREF and the replica source's saturation at fs_cold, and
@@ -393,12 +397,13 @@ with the unit's rework.
        IOUT,max x (10 + 4.05 k) + 40 uA with the buffer's output spread stays
        within 340 uA.
      - ``hunt.sizer.window``, run by ``hunt size cdu`` on the generator's
-       output at every corner, with ``tests/test_window.py`` (each end just
-       past and just inside, both orders, refusals). At k = 3.5 the window is
-       8.00 to 12.10 uA and the generator gives 8.22 (ss_cold) to 11.76 uA
-       (ff_hot). With 6.6% of mismatch at 3 sigma it is missed at both ends
-       (pending rows hunt:size:cdu:window_low_mismatch and
-       hunt:size:cdu:window_high_mismatch).
+       output at every corner, with ``tests/test_window.py`` (each end 0.1%
+       inside and outside, both orders of the binding corner, refusals).
+       Since F4 each end takes 3 sigma of the generator's mismatch at its own
+       corner, and the high end the generator's simulated supply there in
+       place of its 40 uA row. At k = 3.5 the re-sized generator gives 8.55
+       uA at ss_cold less 3 sigma against a low end of 8.00 uA, and with 3
+       sigma at ff_hot the pair draws 318.5 uA against 340 uA.
    * - E4
      - k was fixed only after the unit was laid out.
      - The generator's core and start-up are simulated on the schematic at
@@ -416,6 +421,61 @@ with the unit's rework.
        and the unit's supply share at it.
        ``test_the_unit_runs_at_the_generators_output_at_every_corner``.
 
+Review of the buffer rework, the bias window under mismatch and the order of work
+----------------------------------------------------------------------------------
+
+The fourth review found that the bias window failed under the generator's
+mismatch. The rows below cover the generator's findings. F2 comes with the
+buffer's study and F5 with the native device's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - Four times the mirror's gate area by length put M2 in triode at
+       ss_cold and sf_cold, and by width put the pfets under 1 uA per um.
+     - A study of the spread by device group found the mirror the largest
+       share (2.5% of 2.7% at tt). The output now copies M2 on M2's own
+       source, where the mirror's error arrives divided by ln K, and K went
+       from 4 to 8 with the mirror shortened to L 2 to give M2 back the drop
+       across R1. IOUT's sigma fell to 1.13% at tt and 1.65% at ss_cold.
+       The attempts are in ``designs/biasgen/design.md``.
+     - The sizer predicts each group's share at every corner.
+       ``test_each_groups_share_matches_its_gate_offsets_in_ngspice`` holds
+       the shares at tt and ss_cold against ngspice with a gate offset of one
+       predicted sigma in each device, within 10%, and the sizer's checks of
+       M2's saturation and the pfets' density run at every corner
+       (``test_a_saturation_margin_just_over_the_tightest_device_misses_there``,
+       ``test_a_density_floor_just_over_the_thinnest_pfet_misses_there``).
+   * - F3
+     - A cascode or a longer L did not remove the generator's supply step of
+       4.9% at tt.
+     - The study splits the step by holding each group's VDS at its
+       low-supply value: MO 2.0, the mirror 0.9 and M2 2.0 points at tt in
+       the first core. The chosen core's step is 1.7% (MO 1.1, mirror 0.4, M2
+       0.2 points). k is set from a generator that fits the window with its
+       mismatch at every corner (k = 3.5, margins of 6.9% and 6.7%).
+     - ``test_the_outputs_share_of_the_supply_step_matches_ngspice_with_its_drain_held``
+       holds the step and MO's part at tt against ngspice with the output
+       held a fixed level above VSS, within 10% (1.10 points in both).
+   * - F4
+     - The window took the 3 sigma of 30 samples at tt for both ends, which
+       bind at ss_cold and ff_hot.
+     - The generator's sizer predicts IOUT's sigma at every corner from the
+       Pelgrom fit and the sensitivity of IOUT to each device's gate. The
+       window takes each end's 3 sigma at the corner where it binds, and the
+       binding corner is picked with the spread applied.
+     - ``test_the_predicted_sigma_matches_the_200_sample_runs`` holds the
+       prediction at tt, ss_cold, sf_cold and ff_hot against 200 committed
+       samples a corner, each at its resistor level, within 15%, and refuses
+       results made on another netlist. ``tests/test_window.py`` picks the
+       binding corner with unequal spreads in both orders at both ends.
+
 Survivors of the random fault draw
 ----------------------------------
 
@@ -423,7 +483,8 @@ At a later review, eight single-line mutations were drawn at random in the
 sizer, the tables, the compiler, the netlister and the bench runner. Each was
 applied to a copy, the tables were rebuilt where the mutation touched them,
 and the whole test suite was run. Six were caught. The two that passed, and a
-Monte Carlo run that showed the first one's area wrong in use too, are below.
+Monte Carlo run that showed the first one's area wrong in use too, are below,
+with the survivor of a later draw (R4).
 
 .. list-table::
    :header-rows: 1
@@ -477,3 +538,14 @@ Monte Carlo run that showed the first one's area wrong in use too, are below.
        sigmas at tt against 200 Monte Carlo samples of the sized unit within
        15%, and ``test_three_sigma_of_a_mirror_from_pelgrom`` against the
        square law by hand.
+   * - R4
+     - A later draw removed the ``abs`` from the unit's matched-drain check of
+       MS_n and MCn, so that any V(n) below V(z) passed, and every test still
+       passed.
+     - The unit's magnitude checks (V(P), V(N), both matched-drain spacings,
+       I(AGND) and k) are small functions of plain numbers, called by the
+       sizer.
+     - The magnitude-check tests in ``tests/test_cdu_sizer.py`` put each
+       figure just past and just inside its limit on both sides of zero.
+       With the ``abs`` removed from any one check in a copy, at least one of
+       them fails.

@@ -62,6 +62,8 @@ def size(arguments):
     result = sizer.size(_design_path(arguments.block), Path(arguments.tables))
     cdu.write(result, output)
     print(cdu.summary(result))
+    if hasattr(sizer, "describe"):
+        print(sizer.describe(result))
     if getattr(result, "window", None):
         from hunt.sizer import window
         for name in ("corners", "mismatch"):
@@ -130,6 +132,26 @@ def plots(arguments):
         print(f"{path}: {path.stat().st_size / 1000:.0f} kB")
 
 
+def montecarlo(arguments):
+    from hunt import bench
+    from hunt.sizer import biasgen
+    from hunt.sizer import design as designs
+    if arguments.block != "biasgen":
+        raise HuntError(f"the Monte Carlo runs know the block biasgen, not '{arguments.block}'")
+    drop = designs.load(_design_path(arguments.block)).output_drop
+    corners = [bench.corner_by_name(name) for name in arguments.corners or biasgen.MONTE_CARLO_CORNERS]
+    made_on, found = biasgen.monte_carlo(arguments.netlist, corners, arguments.samples,
+                                         Path("build/montecarlo/biasgen"), drop)
+    if biasgen.netlist_hash(arguments.netlist) != made_on:
+        raise HuntError(f"{arguments.netlist} changed during the runs, so {arguments.output} is not written")
+    _write(arguments.output, biasgen.monte_carlo_text(arguments.netlist, made_on, found, arguments.samples, drop))
+    summary = biasgen.monte_carlo_summary(biasgen.read_monte_carlo(arguments.output, arguments.netlist))
+    for name, figures in summary.items():
+        print(f"{name}: IOUT mean {figures['mean'] * 1e6:.4g} uA, sigma {figures['sigma'] * 1e6:.4g} uA, "
+              f"sigma / mean {100 * figures['spread']:.2f}%")
+    print(f"{arguments.output}: {arguments.samples} samples at each of {len(corners)} corners")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hunt", description="Sizing and layout of current-mode blocks on sky130A")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -179,6 +201,13 @@ def main(argv=None):
     command.add_argument("-o", "--output", required=True, help="folder for the PNG files")
     command.add_argument("--tables", default="build/gmid")
     command.set_defaults(action=plots)
+    command = commands.add_parser("montecarlo", help="IOUT of the bias generator over mismatch draws at several corners")
+    command.add_argument("block", help="block name; only biasgen")
+    command.add_argument("-o", "--output", required=True, help="results file")
+    command.add_argument("--samples", type=int, default=200, help="draws a corner (default: 200)")
+    command.add_argument("--corners", nargs="+", help="corners of the limits files (default: tt ss_cold sf_cold ff_hot)")
+    command.add_argument("--netlist", default="netlists/biasgen.spice")
+    command.set_defaults(action=montecarlo)
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)

@@ -1,11 +1,13 @@
+import json
 import re
+from pathlib import Path
 
 import pytest
 
 from hunt import cli
 from hunt.gmid import corners
 from hunt.kit import HuntError
-from hunt.sizer import biasgen, topology
+from hunt.sizer import biasgen, cdu, topology
 
 DESIGN = "designs/biasgen/biasgen.toml"
 TT = [corner for corner in corners.read_corners() if corner.name == "tt"]
@@ -115,3 +117,90 @@ def test_the_cli_sizes_and_netlists_the_generator(tmp_path):
     sizes = biasgen.size(DESIGN, corners=TT).design.resistors["r1"]
     assert f"XR1 rs vss vss sky130_fd_pr__res_generic_nd w={sizes['w']:g} l={sizes['l']:g}" in text
     assert "NOT SIZED" not in text
+
+
+# MISMATCH FIT
+def tables_with_fit(tmp_path, change):
+    """A tables folder beside the built one, sharing its sweeps, with the mismatch fit changed by CHANGE."""
+    built = Path("build/gmid")
+    root = tmp_path / "gmid"
+    root.mkdir()
+    for entry in built.iterdir():
+        if entry.name != "mismatch.json":
+            (root / entry.name).symlink_to(entry.resolve())
+    data = json.loads((built / "mismatch.json").read_text())
+    change(data["devices"])
+    (root / "mismatch.json").write_text(json.dumps(data))
+    return root
+
+
+def without_pfet(devices):
+    del devices["pfet_01v8_lvt"]
+
+
+def negative_coefficient(devices):
+    devices["nfet_01v8_lvt"]["avt_mv_um"][3] = -7.7
+
+
+def text_field(devices):
+    devices["pfet_01v8_lvt"]["correlation"][2] = "one"
+
+
+@pytest.mark.parametrize("change, message", [
+    (without_pfet, "has no mismatch fit for pfet_01v8_lvt"),
+    (negative_coefficient, "avt_mv_um\\[3\\] is -7.7"),
+    (text_field, "correlation\\[2\\] is \"one\""),
+], ids=["absent device", "negative coefficient", "non-numeric field"])
+def test_a_bad_mismatch_fit_is_refused_and_nothing_is_written(tmp_path, capsys, change, message):
+    output = tmp_path / "biasgen.json"
+    assert cli.main(["size", "biasgen", "-o", str(output), "--tables", str(tables_with_fit(tmp_path, change))]) == 2
+    assert re.search(message, capsys.readouterr().err)
+    assert not output.exists()
+
+
+def test_the_kit_resistor_has_no_mismatch_term_to_predict(tmp_path):
+    # the prediction gives R1 no share, so a model that drew mismatch, or no model at all, is refused
+    biasgen.resistor_mismatch()
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".model rndiff r tc1 = {tc1rsn} rsh = {sw_rdn*(1+MC_MM_SWITCH*AGAUSS(0,1.0,1))} tref = 30\n")
+    with pytest.raises(HuntError, match="draws mismatch"):
+        biasgen.resistor_mismatch(drawn)
+    absent = tmp_path / "absent.spice"
+    absent.write_text(".model rpdiff r tc1 = {tc1rsp} rsh = {sw_rdp} tref = 30\n")
+    with pytest.raises(HuntError, match="no .model rndiff"):
+        biasgen.resistor_mismatch(absent)
+
+
+# GATE OFFSETS
+@pytest.mark.parametrize("device, gate, volts", [("PA", "pg", "-0.002"), ("M1", "ng", "0.002")], ids=["pfet", "nfet"])
+def test_an_offset_copy_raises_the_vgs_magnitude_of_every_unit(device, gate, volts):
+    text = open("netlists/biasgen.spice").read()
+    copy = biasgen.offset_subckt(text, device, 0.002, "biasgen_copy")
+    lines = copy.splitlines()
+    assert lines[1].startswith(".subckt biasgen_copy vdd vss iout")
+    assert lines[-1] == ".ends biasgen_copy"
+    assert lines[-2] == f"voffset offset_gate {gate} {volts}"
+    units = [line.split() for line in lines if line.startswith(f"X{device}_")]
+    assert len(units) == text.count(f"\nX{device}_") and all(words[2] == "offset_gate" for words in units)
+    assert sum(line.startswith("X") for line in lines) == sum(line.startswith("X") for line in text.splitlines())
+
+
+def test_an_offset_of_a_device_the_netlist_lacks_or_splits_is_refused():
+    text = open("netlists/biasgen.spice").read()
+    with pytest.raises(HuntError, match="no unit of MX"):
+        biasgen.offset_subckt(text, "MX", 0.002, "copy")
+    split = text.replace("XM2_2 pg ng rs", "XM2_2 pg pg rs")
+    with pytest.raises(HuntError, match="units of M2 have their gates on ng and pg"):
+        biasgen.offset_subckt(split, "M2", 0.002, "copy")
+
+
+def test_a_supply_step_that_holds_an_unknown_device_is_refused(biasgen_result):
+    tables = cdu.load_tables(TT, "build/gmid")
+    with pytest.raises(HuntError, match="no device MX"):
+        biasgen.supply_step(biasgen_result, tables, TT[0], ("MX",))
+
+
+def test_an_offset_run_that_prints_no_output_current_is_refused(tmp_path):
+    with pytest.raises(HuntError, match="printed no IOUT of base, M1"):
+        biasgen.offset_currents("netlists/biasgen.spice", TT[0], [("M1", 1e-3)], tmp_path, 0.6,
+                                template="tests/cases/biasgen_offsets_silent.cir")

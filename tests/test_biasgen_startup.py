@@ -39,13 +39,8 @@ def test_the_generator_settles_after_every_ramp(tmp_path):
         assert figures["settle_us"] <= row["max"], f"ramp {ramp}"
 
 
-# Without the injector the core can still leave its zero-current state. In weak inversion its loop gain at zero
-# current is the M2/M1 width ratio, so leakage starts it on the 1 ms ramp at tt. It stayed off at every cold
-# corner, so ss_cold holds the gate.
-@pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="starts from leakage at tt: 9.98 uA, settle_us 24.68")),
-    "ss_cold",
-])
+# Without the injector the core must stay in its zero-current state on the slowest ramp, at tt and in the cold.
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
 def test_the_generator_without_its_injector_prints_no_settling(corner, tmp_path):
     copy = tmp_path / "copy"
     (copy / "netlists").mkdir(parents=True)

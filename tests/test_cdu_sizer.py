@@ -251,10 +251,10 @@ def test_each_limit_is_judged_on_its_side(cdu_result, tmp_path, past):
 
 # BIAS WINDOW
 def test_the_unit_runs_at_the_generators_output_at_every_corner(cdu_result):
-    outputs = window.generator_outputs(cdu.GENERATOR_REPORT)
+    outputs = {corner: output.iout for corner, output in window.generator_outputs(cdu.GENERATOR_REPORT).items()}
     runs = {entry["corner"]: entry["ibias"] for entry in cdu_result.analyses if entry["generator"]}
     assert runs == pytest.approx(outputs)
-    assert cdu_result.window["corners"]["met"]
+    assert cdu_result.window["corners"]["met"] and cdu_result.window["mismatch"]["met"]
     figures = {check.figure for check in cdu_result.checks if check.figure.endswith("at generator")}
     assert {"bw_p at generator", "alpha_n_3sigma at generator", "supply_current at generator"} <= figures
 
@@ -271,3 +271,87 @@ def test_a_unit_without_a_window_is_refused(tmp_path):
     path.write_text(text[:start] + text[end:])
     with pytest.raises(HuntError, match="no \\[window\\]"):
         cdu.size(path)
+
+
+# MAGNITUDE CHECKS
+BUDGET = {"vin_offset": 10e-3, "matched_drains_mv": 20.0, "agnd_current": 2e-6}
+K = 3.5
+MAGNITUDES = ("v_p", "v_n", "matched drains MS_p:MCp", "matched drains MS_n:MCn", "agnd_current")
+
+
+def margin_of(checks, figure):
+    found = {name: margin for name, _, _, margin in checks}
+    return found[figure]
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+@pytest.mark.parametrize("level, met", [(10.01e-3, False), (-10.01e-3, False), (9.99e-3, True), (-9.99e-3, True)],
+                         ids=["+10.01mV-misses", "-10.01mV-misses", "+9.99mV-passes", "-9.99mV-passes"])
+def test_an_input_level_is_judged_by_its_magnitude(side, level, met):
+    levels = {"p": 0.0, "n": 0.0, side: level}
+    checks = cdu.input_checks(levels["p"], levels["n"], BUDGET)
+    assert (margin_of(checks, f"v_{side}") >= 0) == met
+    assert margin_of(checks, f"v_{'n' if side == 'p' else 'p'}") > 0
+
+
+# One pair is set apart by SPACING and the other is held level, so only the pair under test can miss.
+@pytest.mark.parametrize("pair", ["MS_p:MCp", "MS_n:MCn"])
+@pytest.mark.parametrize("spacing, met", [(20.02e-3, False), (-20.02e-3, False), (19.98e-3, True), (-19.98e-3, True)],
+                         ids=["+20.02mV-misses", "-20.02mV-misses", "+19.98mV-passes", "-19.98mV-passes"])
+def test_a_drain_spacing_is_judged_by_its_magnitude(pair, spacing, met):
+    base = 3e-3
+    if pair == "MS_p:MCp":
+        v_p, v_n, v_z = base + spacing, base, base
+        other = "MS_n:MCn"
+    else:
+        v_p, v_n, v_z = base, base, base - spacing
+        other = "MS_p:MCp"
+    checks = cdu.drain_checks(v_p, v_n, v_z, BUDGET)
+    assert (margin_of(checks, f"matched drains {pair}") >= 0) == met
+    assert margin_of(checks, f"matched drains {other}") == BUDGET["matched_drains_mv"]
+    value = {name: value for name, value, _, _ in checks}[f"matched drains {pair}"]
+    assert value == pytest.approx(abs(spacing) * 1e3)
+
+
+@pytest.mark.parametrize("current, met", [(2.001e-6, False), (-2.001e-6, False), (1.999e-6, True), (-1.999e-6, True)],
+                         ids=["+2.001uA-misses", "-2.001uA-misses", "+1.999uA-passes", "-1.999uA-passes"])
+def test_the_agnd_current_is_judged_by_its_magnitude(current, met):
+    figure, value, limit, margin = cdu.agnd_check(current, BUDGET)
+    assert (figure, value, limit) == ("agnd_current", current, BUDGET["agnd_current"])
+    assert (margin >= 0) == met
+
+
+@pytest.mark.parametrize("ratio, met", [(K + 1e-3, False), (K - 1e-3, False), (K, True)],
+                         ids=["k+0.001-misses", "k-0.001-misses", "exactly-k-passes"])
+def test_k_is_met_only_at_k(ratio, met):
+    figure, value, limit, margin = cdu.k_check(ratio, K)
+    assert (figure, value, limit) == ("k", ratio, K)
+    assert (margin >= 0) == met
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: cdu.input_checks(0.0, 0.0, {}), "budget has no vin_offset"),
+    (lambda: cdu.input_checks(0.0, float("nan"), BUDGET), r"V\(n\) is nan"),
+    (lambda: cdu.drain_checks(0.0, 0.0, None, BUDGET), r"V\(z\) is None"),
+    (lambda: cdu.drain_checks(0.0, 0.0, 0.0, {"matched_drains_mv": "20"}), "matched_drains_mv is '20'"),
+    (lambda: cdu.agnd_check(float("inf"), BUDGET), r"I\(AGND\) is inf"),
+    (lambda: cdu.k_check(3.0, None), "k is None"),
+], ids=["no-offset-budget", "V(n)-nan", "V(z)-missing", "drain-budget-a-string", "I(AGND)-infinite", "k-missing"])
+def test_a_magnitude_check_refuses_a_missing_or_garbled_input(call, message):
+    with pytest.raises(HuntError, match=message):
+        call()
+
+
+def test_the_sizer_takes_its_magnitude_checks_from_the_pure_ones(cdu_result):
+    for entry in cdu_result.analyses:
+        voltages, budget = entry["voltages"], cdu_result.design.budget
+        expected = [*cdu.input_checks(voltages["p"], voltages["n"], budget),
+                    *cdu.drain_checks(voltages["p"], voltages["n"], voltages["z"], budget),
+                    cdu.agnd_check(entry["figures"]["agnd_current"], budget)]
+        found = [(check["figure"], check["value"], check["limit"], check["margin"])
+                 for check in entry["checks"] if check["figure"] in MAGNITUDES]
+        assert found == expected
+    members = next(role.members for role in cdu_result.design.roles.values() if role.members)
+    k = [check for check in cdu_result.checks if check.figure == "k"]
+    assert [(check.corner, check.ibias, check.value, check.limit, check.margin) for check in k] == \
+        [(cdu.EVERY_CORNER, None, *cdu.k_check(members["mi_p"] / members["mpb"], cdu_result.design.window.k)[1:])]

@@ -121,7 +121,13 @@ def test_a_run_that_prints_no_alpha_is_refused(cases, tmp_path):
         cdu.alpha_samples(cases / "cdu_stub.spice", tt(), 2, tmp_path, template=cases / "cdu_mismatch_no_n.cir")
 
 
-def test_a_corner_with_moved_passives_is_refused(cases, tmp_path):
+def test_the_mismatch_deck_moves_the_passives_to_the_corners_levels(cases):
     ss_cold = next(corner for corner in corners.read_corners() if corner.name == "ss_cold")
-    with pytest.raises(HuntError, match="nominal passives"):
-        cdu.alpha_samples(cases / "cdu_stub.spice", ss_cold, 2, tmp_path)
+    assert ss_cold.res == "high"
+    moved = cdu.mismatch_deck(cases / "cdu_stub.spice", ss_cold, 10e-6, 7, 3).splitlines()
+    library = next(index for index, line in enumerate(moved) if 'sky130.lib.spice" ss_mm' in line)
+    assert moved[library + 1].startswith(".include") and moved[library + 1].endswith('parameters_res_high.spice"')
+    assert any(line.endswith('res_high__cap_high.spice"') for line in moved)
+
+    nominal = cdu.mismatch_deck(cases / "cdu_stub.spice", tt(), 10e-6, 7, 3)
+    assert "parameters_res_" not in nominal and "rescap/" not in nominal

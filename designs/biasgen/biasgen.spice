@@ -8,8 +8,8 @@ XM1 ng ng vss vss sky130_fd_pr__nfet_01v8_lvt l={l_pair} units={n_m1}
 XM2 pg ng rs vss sky130_fd_pr__nfet_01v8_lvt l={l_pair} units={n_m2}
 XR1 rs vss vss sky130_fd_pr__res_generic_nd w={w_r1} l={l_r1}
 
-* OUTPUT
-XMO iout ng vss vss sky130_fd_pr__nfet_01v8_lvt l={l_pair} units={n_mo}
+* OUTPUT, a copy of M2 on its source
+XMO iout ng rs vss sky130_fd_pr__nfet_01v8_lvt l={l_output} units={n_mo}
 
 * START-UP
 XSK s pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l={l_sense} units={n_sk}

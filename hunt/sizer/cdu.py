@@ -277,14 +277,15 @@ def size(design_path, tables_root=table.ROOT, corners=None, generator=GENERATOR_
     design, topology = block_of(design_path, "cdu", "a differencing unit")
     if design.window is None:
         raise HuntError(f"{design.path}: no [window], so the unit's k and the generator's window are not known")
-    outputs = window.generator_outputs(generator)
+    found = window.generator_outputs(generator)
     spread = window.buffer_spread(buffer)
     roles = _roles_of(design, topology)
     corners = corners or corner_list.read_corners()
-    absent = sorted({corner.name for corner in corners} - set(outputs))
+    absent = sorted({corner.name for corner in corners} - set(found))
     if absent:
         raise HuntError(f"{generator} has no output at {', '.join(absent)}")
-    outputs = {corner.name: outputs[corner.name] for corner in corners}
+    generated = {corner.name: found[corner.name] for corner in corners}
+    outputs = {name: output.iout for name, output in generated.items()}
     tables = load_tables(corners, tables_root)
     coefficients = mismatch.load(tables_root)
     units = _units(design, topology, roles, tables)
@@ -316,29 +317,30 @@ def size(design_path, tables_root=table.ROOT, corners=None, generator=GENERATOR_
         raise HuntError(f"{design.path}: mismatch_corners names {', '.join(unknown)}, which the limits do not")
     choice = _sink_area(tables, coefficients, sink_role, ib1, [corner for corner in corners if corner.name in chosen], rooms)
     if choice is None:
-        _window(first, outputs, spread, source_role)
+        _window(first, generated, spread, source_role)
         return first
     lengths[sink_role.name], units["sink"] = choice
     devices = devices_of(design, topology, roles, units, lengths)
     result = Result(design, topology, devices, cc, dict(units), dict(lengths))
     _analyse(result, tables, corners, coefficients, sink_role, outputs)
-    _window(result, outputs, spread, source_role)
+    _window(result, generated, spread, source_role)
     return result
 
 
-def _window(result, outputs, spread, source_role):
-    """The generator's OUTPUTS against the window of the unit's k, at its corners and with its mismatch, and k itself."""
+def _window(result, generated, spread, source_role):
+    """The generator's outputs against the window of the unit's k, at its corners alone and moved out by 3 sigma of
+    each corner's own mismatch, and k itself."""
     limits = result.design.window
     found = {}
-    for label, sigma3 in (("", 0.0), (" mismatch", limits.sigma3)):
-        checked = window.check(outputs, dataclasses.replace(limits, sigma3=sigma3), spread)
+    for label, sigmas in (("", 0.0), (" mismatch", window.SIGMAS)):
+        checked = window.check(generated, limits, spread, sigmas)
         found[label.strip() or "corners"] = checked
         result.checks.append(Check(checked.lowest_corner, None, f"window low{label}", checked.iout_min, checked.low,
                                    checked.low_margin))
         result.checks.append(Check(checked.highest_corner, None, f"window high{label}", checked.supply, limits.limit,
                                    checked.high_margin))
     ratio = source_role.members["mi_p"] / source_role.members["mpb"]
-    result.checks.append(Check(EVERY_CORNER, None, "k", ratio, limits.k, -abs(ratio - limits.k)))
+    result.checks.append(Check(EVERY_CORNER, None, *k_check(ratio, limits.k)))
     result.window = {name: dataclasses.asdict(checked) for name, checked in found.items()}
     result.window["spread_per_ibias"] = spread
     result.window["k"] = limits.k
@@ -405,6 +407,53 @@ def runs_of(design, corners, reported):
     return runs + [(corner, ibias) for ibias in design.report_ibias for corner in corners if corner.name in reported]
 
 
+# MAGNITUDE CHECKS
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise HuntError(f"{what} is {value!r}, not a finite number")
+    return float(value)
+
+
+def _budget(budget, key):
+    if key not in budget:
+        raise HuntError(f"the budget has no {key}")
+    return _number(budget[key], f"the budget's {key}")
+
+
+def input_checks(v_p, v_n, budget):
+    """(figure, value, limit, margin) of V(p) and V(n) against the input offset, either sign."""
+    limit = _budget(budget, "vin_offset")
+    checks = []
+    for side, level in (("p", v_p), ("n", v_n)):
+        level = _number(level, f"V({side})")
+        checks.append((f"v_{side}", level, limit, limit - abs(level)))
+    return checks
+
+
+def drain_checks(v_p, v_n, v_z, budget):
+    """(figure, value, limit, margin) of the matched pairs' drain spacings in mV, either sign."""
+    limit = _budget(budget, "matched_drains_mv")
+    levels = {node: _number(level, f"V({node})") for node, level in (("p", v_p), ("n", v_n), ("z", v_z))}
+    checks = []
+    for figure, first, second in (("matched drains MS_p:MCp", "p", "n"), ("matched drains MS_n:MCn", "n", "z")):
+        spacing = abs(levels[first] - levels[second]) * 1e3
+        checks.append((figure, spacing, limit, limit - spacing))
+    return checks
+
+
+def agnd_check(current, budget):
+    """(figure, value, limit, margin) of the current into AGND, either sign."""
+    limit = _budget(budget, "agnd_current")
+    current = _number(current, "I(AGND)")
+    return "agnd_current", current, limit, limit - abs(current)
+
+
+def k_check(ratio, k):
+    """(figure, value, limit, margin) of the sources' IB1 / IBIAS, which is met only when it equals k."""
+    ratio, k = _number(ratio, "the sources' IB1 / IBIAS"), _number(k, "the window's k")
+    return "k", ratio, k, -abs(ratio - k)
+
+
 def _analyse(result, tables, corners, coefficients, sink_role, outputs):
     """Every run of runs_of, then every corner at the generator's OUTPUTS there, where only AT_GENERATOR is held."""
     design = result.design
@@ -448,17 +497,13 @@ def _analyse(result, tables, corners, coefficients, sink_role, outputs):
         mir = built.points[REPLICA_SOURCE]
         vref = built.voltages["vref"]
         check("vref", vref, corner.vdd / 2 - mir.vdsat, corner.vdd / 2 - mir.vdsat - vref)
-        for side in ("p", "n"):
-            check(f"v_{side}", predicted[f"v_{side}"], budget["vin_offset"],
-                  budget["vin_offset"] - abs(predicted[f"v_{side}"]))
-        check("matched drains MS_p:MCp", abs(built.voltages["p"] - built.voltages["n"]) * 1e3,
-              budget["matched_drains_mv"], budget["matched_drains_mv"] - abs(built.voltages["p"] - built.voltages["n"]) * 1e3)
-        check("matched drains MS_n:MCn", abs(built.voltages["n"] - built.voltages["z"]) * 1e3,
-              budget["matched_drains_mv"], budget["matched_drains_mv"] - abs(built.voltages["n"] - built.voltages["z"]) * 1e3)
+        for found in input_checks(predicted["v_p"], predicted["v_n"], budget):
+            check(*found)
+        for found in drain_checks(built.voltages["p"], built.voltages["n"], built.voltages["z"], budget):
+            check(*found)
         replica = built.points[REPLICA].id / built.points["MF_p"].id
         check("replica fraction", replica, budget["replica_fraction"], budget["replica_fraction"] - replica)
-        check("agnd_current", predicted["agnd_current"], budget["agnd_current"],
-              budget["agnd_current"] - abs(predicted["agnd_current"]))
+        check(*agnd_check(predicted["agnd_current"], budget))
 
         # loop, transfer and impedances
         for side in ("p", "n"):
@@ -567,7 +612,8 @@ BATCH = 5            # copies a run; the kit's subcircuit expansion grows faster
 
 
 def mismatch_deck(netlist_path, corner, ibias, seed, copies, template=MISMATCH_DECK):
-    """A deck of COPIES of the unit on the corner's mismatch models, printing alpha_p_K and alpha_n_K of each."""
+    """A deck of COPIES of the unit on the corner's mismatch models and passive levels, printing alpha_p_K and alpha_n_K
+    of each."""
     units, alpha_p, alpha_n, swap = [], [], [], []
     for copy in range(copies):
         units += [f"iib{copy} ibias{copy} vss {ibias:g}", f"x{copy} vdd vss agnd ibias{copy} p{copy} n{copy} z{copy} cdu",
@@ -578,8 +624,9 @@ def mismatch_deck(netlist_path, corner, ibias, seed, copies, template=MISMATCH_D
     names = " ".join(f"alpha_p_{copy}" for copy in range(copies))
     alpha_p.append(f"print {names}")
     alpha_n.append(f"print {names.replace('alpha_p', 'alpha_n')}")
+    library = "\n".join([spice.library_line(f"{corner.process}_mm"), *bench.passive_lines(corner)])
     body = Path(template).read_text().format(
-        library=spice.library_line(f"{corner.process}_mm"), temp=f"{corner.temp:g}", seed=seed, half=f"{corner.vdd / 2:g}",
+        library=library, temp=f"{corner.temp:g}", seed=seed, half=f"{corner.vdd / 2:g}",
         copies="\n".join([f'.include "{Path(netlist_path).resolve()}"', *units]), alpha_p="\n".join(alpha_p),
         swap="\n".join(swap), alpha_n="\n".join(alpha_n))
     return body
@@ -590,8 +637,8 @@ def sample_runs(corner, samples, folder, stem, deck, names, seed=1, batch=BATCH)
 
     deck(seed, copies) gives a run's deck, and names(copy) the figures it prints for one copy. Returns a tuple of
     those figures for every draw."""
-    if corner.res != "nominal" or corner.cap != "nominal":
-        raise HuntError(f"the mismatch runs use the kit's nominal passives, so corner {corner.name} is not one of them")
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 1:
+        raise HuntError(f"the mismatch runs need at least one sample, not {samples!r}")
     folder = Path(folder)
     batches = [min(batch, samples - start) for start in range(0, samples, batch)]
 

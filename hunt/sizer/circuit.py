@@ -24,6 +24,8 @@ class Transistor:
     table: object       # the gm/ID table of this device type at this corner
     l: float
     scale: float        # drawn width over the table's width
+    offset: float = 0.0         # V added to the source-referred VGS, as a threshold mismatch would take it away
+    vds_held: float = None      # V, a source-referred VDS that the current sees in place of the real one
 
     @property
     def sign(self):
@@ -179,7 +181,8 @@ class Circuit:
         sign = transistor.sign
         vg, vd = voltages[self.index[transistor.gate]], voltages[self.index[drain]]
         vs, vb = voltages[self.index[source]], voltages[self.index[transistor.bulk]]
-        return sign * (vg - vs), sign * (vd - vs), sign * (vs - vb)
+        vds = sign * (vd - vs) if transistor.vds_held is None else transistor.vds_held
+        return sign * (vg - vs) + transistor.offset, vds, sign * (vs - vb)
 
     def _evaluate(self, voltages):
         """Current and its slopes for every transistor, clipped into its table.
@@ -214,6 +217,8 @@ class Circuit:
                                 (found[row, 0], *((found[row, 1:] - found[row, 0]) / STEP))) for found in junctions]
                 current = values[row, 0]
                 gm, gds, slope_vsb = (values[row, 1:] - current) / STEP
+                if transistor.vds_held is not None:
+                    gds = 0.0
                 below = self._biases(transistor, drain, source, voltages)[0] - axes["vgs"][0]
                 if below < 0 and current > 0:
                     # a device turned off past the table's VGS = 0 keeps the subthreshold slope it has there

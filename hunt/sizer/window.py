@@ -5,9 +5,10 @@ from pathlib import Path
 
 from hunt.kit import HuntError
 
-KEYS = ("k", "peak", "msn_margin", "fixed", "per_ib1", "generator", "limit", "sigma3")
+KEYS = ("k", "peak", "msn_margin", "fixed", "per_ib1", "limit")
 SPREAD_IBIAS = 10e-6       # A, the buffer's bias where its spread is read
 SPREAD_CORNER = "tt"
+SIGMAS = 3.0
 
 
 @dataclass(frozen=True)
@@ -17,19 +18,29 @@ class Parameters:
     msn_margin: float      # A, held back for MS_n
     fixed: float           # CDBA current per IBIAS outside the FVFs
     per_ib1: float         # CDBA current per IB1
-    generator: float       # A, the generator's own supply current
     limit: float           # A, supply limit
-    sigma3: float          # relative 3-sigma mismatch of IOUT
+
+
+@dataclass(frozen=True)
+class Output:
+    """The generator at one corner, from its size report."""
+    iout: float            # A
+    supply: float          # A, its own draw, output excluded
+    sigma: float           # IOUT's predicted sigma, relative
 
 
 @dataclass(frozen=True)
 class Result:
+    sigmas: float          # how far each end is moved by its corner's spread
     lowest_corner: str
-    lowest: float          # A, as simulated
+    lowest: float          # A, as sized
+    lowest_sigma: float    # relative
     highest_corner: str
     highest: float
-    iout_min: float        # A, widened by sigma3
+    highest_sigma: float
+    iout_min: float        # A, moved by the spread
     iout_max: float
+    generator: float       # A, the generator's own draw where the high end binds, moved with its output
     low: float             # A, window ends
     high: float
     low_margin: float      # A, k x IOUT,min less the peak and margin
@@ -77,35 +88,30 @@ def parameters(table, where):
     missing = [key for key in KEYS if key not in table]
     if missing:
         raise HuntError(f"{where} [window] has no {', '.join(missing)}")
-
     for key in KEYS:
-        value = table[key]
-        if key == "sigma3":
-            if not _number(value) or not 0 <= value < 0.5:
-                raise HuntError(f"{where} [window]: 'sigma3' must be a number from 0 up to 0.5, not {value!r}")
-        elif not _number(value) or value <= 0:
-            raise HuntError(f"{where} [window]: '{key}' must be a positive number, not {value!r}")
-
-    # An empty window is refused here because the high end would come out negative.
-    if table["limit"] <= table["generator"]:
-        raise HuntError(f"{where} [window]: the limit {table['limit']!r} leaves nothing above the generator's {table['generator']!r}")
+        if not _number(table[key]) or table[key] <= 0:
+            raise HuntError(f"{where} [window]: '{key}' must be a positive number, not {table[key]!r}")
     return Parameters(**{key: float(table[key]) for key in KEYS})
 
 
 # REPORTS
 def generator_outputs(path):
-    """IOUT (A) of the bias generator at each corner of its size report."""
+    """The bias generator's Output at each corner of its size report."""
     outputs = {}
     for position, analysis in enumerate(_analyses(_read(path, "size report"), path, "biasgen")):
         corner = analysis["corner"]
-        if "iout" not in analysis["figures"]:
-            raise HuntError(f"{path}: analysis {position} ({corner}) has no iout")
-        iout = analysis["figures"]["iout"]
-        if not _number(iout) or iout <= 0:
-            raise HuntError(f"{path}: iout at {corner} must be a positive current, not {iout!r}")
+        found = {}
+        for key, what in (("iout", "current"), ("supply_current", "current"), ("sigma_relative", "spread")):
+            if key not in analysis["figures"]:
+                raise HuntError(f"{path}: analysis {position} ({corner}) has no {key}")
+            value = analysis["figures"][key]
+            if not _number(value) or value <= 0 or (key == "sigma_relative" and value >= 1 / SIGMAS):
+                raise HuntError(f"{path}: {key} at {corner} must be a positive {what}"
+                                f"{' under 1/3' if key == 'sigma_relative' else ''}, not {value!r}")
+            found[key] = float(value)
         if corner in outputs:
             raise HuntError(f"{path}: corner {corner} appears twice")
-        outputs[corner] = float(iout)
+        outputs[corner] = Output(found["iout"], found["supply_current"], found["sigma_relative"])
     return outputs
 
 
@@ -131,33 +137,47 @@ def buffer_spread(path):
 
 
 # WINDOW
-def ends(parameters, spread):
-    """Lowest and highest IOUT (A) the CDBA accepts.
+def per_ibias(parameters, spread):
+    """The CDBA's current per A of IBIAS. The buffer's spread rides on IOUT like every other current, so it joins
+    this sum rather than being taken off the limit."""
+    return parameters.fixed + parameters.per_ib1 * parameters.k + spread
 
-    The buffer's spread rides on IOUT,max like every other current, so it joins the
-    per-IBIAS sum of the high end rather than being taken off the limit.
-    """
+
+def ends(parameters, spread, generator):
+    """Lowest and highest IOUT (A) the CDBA accepts, with the generator drawing GENERATOR (A) itself."""
     low = (parameters.peak + parameters.msn_margin) / parameters.k
-    high = (parameters.limit - parameters.generator) / (parameters.fixed + parameters.per_ib1 * parameters.k + spread)
+    high = (parameters.limit - generator) / per_ibias(parameters, spread)
     return low, high
 
 
-def check(outputs, parameters, spread):
+def check(outputs, parameters, spread, sigmas=SIGMAS):
+    """The generator's OUTPUTS by corner against the window, each corner moved out by SIGMAS of its own spread.
+
+    The low end binds where IOUT less its spread is least, and the high end where the CDBA with the generator
+    draws most. The generator's own supply moves with its output, because the core carries the output's error."""
     if not outputs:
         raise HuntError("no generator outputs to check the window against")
-    lowest_corner = min(outputs, key=outputs.get)
-    highest_corner = max(outputs, key=outputs.get)
-    iout_min = outputs[lowest_corner] * (1 - parameters.sigma3)
-    iout_max = outputs[highest_corner] * (1 + parameters.sigma3)
+    scale = per_ibias(parameters, spread)
 
+    def lowered(corner):
+        return outputs[corner].iout * (1 - sigmas * outputs[corner].sigma)
+
+    def drawn(corner):
+        raised = 1 + sigmas * outputs[corner].sigma
+        return outputs[corner].iout * raised * scale + outputs[corner].supply * raised
+
+    lowest_corner = min(outputs, key=lowered)
+    highest_corner = max(outputs, key=drawn)
+    lowest, highest = outputs[lowest_corner], outputs[highest_corner]
+    iout_min = lowered(lowest_corner)
+    iout_max = highest.iout * (1 + sigmas * highest.sigma)
+    generator = highest.supply * (1 + sigmas * highest.sigma)
     low_margin = parameters.k * iout_min - parameters.peak - parameters.msn_margin
-    per_ibias = parameters.fixed + parameters.per_ib1 * parameters.k + spread
-    supply = iout_max * per_ibias + parameters.generator
+    supply = drawn(highest_corner)
     high_margin = parameters.limit - supply
-
-    low, high = ends(parameters, spread)
-    return Result(lowest_corner, outputs[lowest_corner], highest_corner, outputs[highest_corner],
-                  iout_min, iout_max, low, high, low_margin, supply, high_margin,
+    low, high = ends(parameters, spread, generator)
+    return Result(sigmas, lowest_corner, lowest.iout, lowest.sigma, highest_corner, highest.iout, highest.sigma,
+                  iout_min, iout_max, generator, low, high, low_margin, supply, high_margin,
                   low_margin >= 0 and high_margin >= 0)
 
 
@@ -165,9 +185,15 @@ def report(result):
     def verdict(margin):
         return "met" if margin >= 0 else "missed"
 
+    def moved(sign, sigma):
+        return f" {sign} {result.sigmas:g} sigma ({100 * result.sigmas * sigma:.2f}%)" if result.sigmas else ""
+
     return "\n".join([
-        f"low end {verdict(result.low_margin)} at {result.lowest_corner}: IOUT,min {result.iout_min * 1e6:.3f} uA "
-        f"against {result.low * 1e6:.3f} uA, IB1 margin {result.low_margin * 1e6:+.3f} uA",
-        f"high end {verdict(result.high_margin)} at {result.highest_corner}: IOUT,max {result.iout_max * 1e6:.3f} uA "
-        f"against {result.high * 1e6:.3f} uA, supply {result.supply * 1e6:.1f} uA, margin {result.high_margin * 1e6:+.3f} uA",
+        f"low end {verdict(result.low_margin)} at {result.lowest_corner}: IOUT {result.lowest * 1e6:.3f} uA"
+        f"{moved('less', result.lowest_sigma)} is {result.iout_min * 1e6:.3f} uA against {result.low * 1e6:.3f} uA, "
+        f"IB1 margin {result.low_margin * 1e6:+.3f} uA",
+        f"high end {verdict(result.high_margin)} at {result.highest_corner}: IOUT {result.highest * 1e6:.3f} uA"
+        f"{moved('plus', result.highest_sigma)} is {result.iout_max * 1e6:.3f} uA against {result.high * 1e6:.3f} uA, "
+        f"supply {result.supply * 1e6:.1f} uA with the generator's {result.generator * 1e6:.1f} uA, "
+        f"margin {result.high_margin * 1e6:+.3f} uA",
     ])

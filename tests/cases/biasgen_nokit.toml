@@ -6,13 +6,19 @@ output_drop = 0.6              # V below VDD, where the output is held
 
 [roles.mirror]
 device = "pfet_01v8_lvt"
-l = 2.5
+l = 2.0
 units = {pa = 2, pb = 2}
 
 [roles.pair]
 device = "nokit_nfet"
-l = 2.0
-units = {m1 = 20, m2 = 80, mo = 20}   # K = 4, and the output copies the diode
+l = 4.0
+units = {m1 = 20, m2 = 160}    # K = 8
+
+# MO copies M2 and shares R1 with it, so the mirror's error reaches the output divided by ln K
+[roles.output]
+device = "nfet_01v8_lvt"
+l = 4.0
+units = {mo = 160}
 
 [roles.sense]
 device = "pfet_01v8_lvt"
@@ -38,7 +44,7 @@ units = {su = 1}
 
 [resistors.r1]
 w = 1.0                        # um
-l = 41.8
+l = 31.7
 
 [budget]
 iout_low = 7e-6                # A, the iref row

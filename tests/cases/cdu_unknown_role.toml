@@ -74,9 +74,7 @@ peak = 25e-6                   # A, the all-pass drive into N
 msn_margin = 3e-6              # A, left in MS_n at the peak
 fixed = 10.0                   # CDBA current per IBIAS outside the FVFs (reference, buffer, boost stages)
 per_ib1 = 4.05                 # CDBA current per IB1
-generator = 40e-6              # A, the generator's own supply row
 limit = 340e-6                 # A, cdba_biased supply row
-sigma3 = 0.07                  # relative 3 sigma of the generator's output, 30 samples at tt
 
 [budget]
 supply_share = 208e-6          # A, the unit's share at the window's top: (1 + 2 + 4.05 k) x 12.1 uA

@@ -15,7 +15,7 @@ The compiler draws every device from HUNT's own sky130A primitives. A group desc
 | gm/ID tables (`make tables`, doc/gmid.md) | swept per corner for both lvt devices with a VSB axis, with lookups, gm/ID as an input and Pelgrom coefficients; built from source in CI and tested against direct ngspice operating points |
 | differencing unit (`designs/cdu/cdu.spice`, `cdu.toml`) | boosted FVF inputs chosen by a study (doc/cdu_study.md), sized at every corner by `hunt size cdu` and netlisted as `netlists/cdu.spice`; schematic only, with the targets it misses in `signoff/pending` |
 | class-AB buffer (`designs/buffer/buffer.spice`, `buffer.toml`) | folded nfet and pfet DFVF stages, a floating class-AB pair and a push-pull output (designs/buffer/design.md), sized at every corner by `hunt size buffer` and netlisted as `netlists/buffer.spice`; schematic only, with the targets it misses in `signoff/pending` |
-| bias generator (`designs/biasgen/biasgen.spice`, `biasgen.toml`) | a beta multiplier in weak inversion with a start-up (designs/biasgen/design.md), sized at every corner by `hunt size biasgen`, netlisted as `netlists/biasgen.spice` and run through `signoff/biasgen.toml` on the schematic; not laid out |
+| bias generator (`designs/biasgen/biasgen.spice`, `biasgen.toml`) | a beta multiplier in weak inversion with a start-up (designs/biasgen/design.md), sized at every corner with its mismatch by `hunt size biasgen`, netlisted as `netlists/biasgen.spice` and run through `signoff/biasgen.toml` on the schematic; not laid out |
 | whole CDBA, `cdba_biased` | not built; each stands in `signoff/pending` |
 
 ## Tools
@@ -34,7 +34,7 @@ Pass the tests:
 
 `make tables` sweeps the gm/ID tables and fits the mismatch into `build/gmid/` (`make test` does it first), `hunt mismatch` fits the mismatch again without sweeping, and `hunt lookup CORNER DEVICE QUANTITY --l L --vgs V --vds V` reads them. `make plots` renews the charts in `doc/gmid/`, `make accuracy` holds the tables against ngspice at many points, and `make bench` times a lookup against an ngspice operating point. `make views` builds every layout and netlist, the test-cell library included, and `make samples-signoff` runs the library through signoff's drc, lvs and rebuilt checks (it has no rows of the specification). `hunt layout` and `hunt area FILE.gds` print each array's drawn gate area, active units and dummies apart, against its cell area. `make lock` copies the locked specification from the shared folder, and `make netlists` renews the committed netlists in `netlists/` after a change to a group description. `make cdu-op` runs the differencing unit's first-cut operating-point deck, which takes the kit from `$PDK_ROOT`.
 
-`make size` runs `hunt size biasgen`, `hunt size buffer` and `hunt size cdu`. The generator's sizer predicts IOUT, the supply current, the start-up's current into the dead core and the injector's current once the core runs, with the resistor at each corner's res level, and writes `build/size/biasgen.json`. Its benches are `benches/biasgen_dc.cir` and `biasgen_startup.cir`, the `dc` and `startup` benches of `signoff/biasgen.toml`, held against the sizer in `tests/test_biasgen_predictions.py`. The unit's sizer reads the generator's output at every corner from that file and the buffer's quiescent spread from `build/size/buffer.json`, runs the unit at the generator's output too, and checks the bias window of the unit's k (`[window]` in `designs/cdu/cdu.toml`). `hunt size cdu` sizes the differencing unit from the tables at every corner, predicts its figures and writes `build/size/cdu.json`. A design that misses a target at any corner is reported with the corner and the margin and is not marked as sized; with `--pending signoff/pending`, as the Makefile runs it, every miss must stand in the pending list, and a row that no longer misses is refused too. `hunt netlist cdu` writes the sized subcircuit (`--probe` breaks the FVF loops for the loop-gain bench). The unit's own benches are `benches/cdu_current.cir`, `cdu_impedance.cir`, `cdu_op.cir` and `cdu_loop.cir`, run by `hunt.bench` and held against the sizer's predictions in `tests/test_cdu_predictions.py`. The buffer's sizer checks every device's headroom with Z = W at -112, 0 and +112 mV, the sense of its loop, beta, Rw, the bandwidth and the all-pass phase of Vw/Vz, the phase margin with three loads, the drive at four times the quiescent current, and the wells' forward bias and junction current. Its benches are `benches/buffer_op.cir`, `buffer_ac.cir`, `buffer_drive.cir`, `buffer_loop.cir` and `buffer_step.cir`, held against the sizer in `tests/test_buffer_predictions.py`. `benches/cdu_mismatch.cir` runs copies of the unit on the kit's mismatch models, and `tests/test_mismatch_spread.py` holds the sizer's alpha spread, and the fit's current and gm spreads of the sinks' and the sources' pairs, against such runs.
+`make size` runs `hunt size biasgen`, `hunt size buffer` and `hunt size cdu`. The generator's sizer predicts IOUT, the supply current, the start-up's current into the dead core and the injector's current once the core runs, with the resistor at each corner's res level, and IOUT's mismatch at every corner from the Pelgrom fit and each device's share, and writes `build/size/biasgen.json`. `make biasgen-study` prints the generator's spread by device group, its supply step by cause and its resistor levels (designs/biasgen/design.md). Its benches are `benches/biasgen_dc.cir` and `biasgen_startup.cir`, the `dc` and `startup` benches of `signoff/biasgen.toml`, held against the sizer in `tests/test_biasgen_predictions.py`. The unit's sizer reads the generator's output, supply current and predicted sigma at every corner from that file and the buffer's quiescent spread from `build/size/buffer.json`, runs the unit at the generator's output too, and checks the bias window of the unit's k (`[window]` in `designs/cdu/cdu.toml`) at the corners alone and with 3 sigma of each corner's mismatch. `hunt size cdu` sizes the differencing unit from the tables at every corner, predicts its figures and writes `build/size/cdu.json`. A design that misses a target at any corner is reported with the corner and the margin and is not marked as sized; with `--pending signoff/pending`, as the Makefile runs it, every miss must stand in the pending list, and a row that no longer misses is refused too. `hunt netlist cdu` writes the sized subcircuit (`--probe` breaks the FVF loops for the loop-gain bench). The unit's own benches are `benches/cdu_current.cir`, `cdu_impedance.cir`, `cdu_op.cir` and `cdu_loop.cir`, run by `hunt.bench` and held against the sizer's predictions in `tests/test_cdu_predictions.py`. The buffer's sizer checks every device's headroom with Z = W at -112, 0 and +112 mV, the sense of its loop, beta, Rw, the bandwidth and the all-pass phase of Vw/Vz, the phase margin with three loads, the drive at four times the quiescent current, and the wells' forward bias and junction current. Its benches are `benches/buffer_op.cir`, `buffer_ac.cir`, `buffer_drive.cir`, `buffer_loop.cir` and `buffer_step.cir`, held against the sizer in `tests/test_buffer_predictions.py`. `benches/cdu_mismatch.cir` runs copies of the unit on the kit's mismatch models, and `tests/test_mismatch_spread.py` holds the sizer's alpha spread, and the fit's current and gm spreads of the sinks' and the sources' pairs, against such runs. `make biasgen-montecarlo` runs 200 mismatch draws of the committed `netlists/biasgen.spice` at tt, ss_cold, sf_cold and ff_hot, each corner at its own resistor level, into `tests/cases/biasgen_montecarlo.txt`, and the tests refuse that file once the netlist no longer matches the sha256 it records.
 
 ## Layout of the repository
 

@@ -1,11 +1,13 @@
 # Bias generator
 
-The generator sinks IOUT, about 10 uA, from the CDBA's IBIAS pin. Its core is a beta multiplier in weak inversion: an nfet diode M1, a copy M2 four times wider with the n-diffusion resistor R1 in its source, and a pfet mirror (PA, PB) that forces equal currents into the two. The loop settles where the two gate-source voltages differ by the drop across R1, so the core current is about n UT ln(K) / R. The output device MO is a copy of M1 and holds the output 0.6 V below VDD. A start-up senses the zero-current state, injects current into the nfet gate line until the loop conducts, and then shuts off.
+The generator sinks IOUT, about 10 uA, from the CDBA's IBIAS pin. Its core is a beta multiplier in weak inversion: an nfet diode M1, a device M2 eight times wider with the n-diffusion resistor R1 in its source, and a pfet mirror (PA, PB) that forces equal currents into the two. The output device MO is a copy of M2 and shares M2's source node, so R1 carries both currents and IOUT equals M2's current. A start-up senses the zero-current state, injects current into the nfet gate line until the loop conducts, and then shuts off.
 
 | port | kind | function |
 | --- | --- | --- |
 | vdd, vss | supply | rails, 1.14 to 1.26 V |
 | iout | current output | about 10 uA sunk from the load |
+
+The output is taken from M2's branch because the mirror's error reaches that branch divided by ln K, while it reaches M1's branch, which the first core copied, once more in full. The mirror is the largest source of mismatch in this core, so the move cut IOUT's spread by more than half (the study below).
 
 ## Devices
 
@@ -13,22 +15,24 @@ The topology is `biasgen.spice` and the sizes are in `biasgen.toml`. A unit is a
 
 | device | role | W (um) | L (um) | current at tt |
 | --- | --- | --- | --- | --- |
-| PA, PB | mirror, pfet | 8 | 2.5 | 9.7 uA |
-| M1 | pair, nfet diode | 160 | 4 | 9.7 uA |
-| M2 | pair, nfet over R1 | 640 | 4 | 9.7 uA |
-| MO | pair, nfet output | 160 | 4 | 10.0 uA |
-| R1 | `sky130_fd_pr__res_generic_nd` | 1 | 41.3 | 4.87 kohm |
+| PA, PB | mirror, pfet | 8 | 2 | 9.8 uA |
+| M1 | pair, nfet diode | 80 | 4 | 9.8 uA |
+| M2 | pair, nfet over R1 | 640 | 4 | 9.8 uA |
+| MO | output, nfet on M2's source | 640 | 4 | 10.2 uA |
+| R1 | `sky130_fd_pr__res_generic_nd` | 1 | 31.7 | 3.74 kohm, 20.0 uA |
 | SK | sense, pfet | 2 | 0.5 | 4.0 uA, in triode |
 | SD1 to SD4 | bleed, nfet chain, gates at VDD | 2 | 8 each | the same |
-| SU | inject, pfet | 2 | 4 | off, 9 pA |
+| SU | inject, pfet | 2 | 4 | off, 12 pA |
+
+MO carries a little more than M2 because its drain sits 0.6 V below VDD while M2's sits one pfet VSG below VDD.
 
 The start-up works like this:
 
 - While the core is dead, PG sits at VDD, so SK is off and the bleed chain pulls node S low. SU then conducts from VDD into NG, the nfet gate line, with 3.4 uA (sf_cold) to 11.1 uA (ff_hot).
-- Once the core conducts, SK copies the core's pfet current, which exceeds what the bleed chain can sink, so S rises to within 42 to 81 mV of VDD and SU turns off.
+- Once the core conducts, SK copies the core's pfet current, which exceeds what the bleed chain can sink, so S rises to within 49 to 98 mV of VDD and SU turns off.
 - The bleed chain then carries 2.7 to 6.7 uA, which counts in the supply current.
 
-Every pfet that must conduct runs at 1 uA per um or more (1.02 uA per um in PA at ss_cold is the lowest). SU, the pfet that must be off, leaks 1.6 nA at ff_hot, 0.014% of IOUT. The kit's fs corner at 85 C is not among the locked corners and has no tables, so the sizer does not check it. A one-off ngspice run there (fs, 85 C, 1.14 V) gave 3.6 nA.
+Every pfet that must conduct runs at 1 uA per um or more (1.01 uA per um in PA at ss_cold is the lowest). SU, the pfet that must be off, leaks 1.9 nA at ff_hot, 0.02% of IOUT. PB is a diode, so its VSD is its VSG, and the sizer checks the saturation of PA, M2 and MO. M2 has the least room, 12 mV over VDS,sat + 50 mV at sf_cold.
 
 ## Sizer
 
@@ -41,58 +45,141 @@ Every pfet that must conduct runs at 1 uA per um or more (1.02 uA per um in PA a
 - SU's current at 100 nA or less once the core runs
 - the start-up current into the dead core (NG held at VSS and PG at VDD) at 1 uA or more
 
+It also predicts IOUT's mismatch at every corner. Each device's threshold sigma comes from the fitted Pelgrom coefficients (`build/gmid/mismatch.json`) at the device's area and gm/ID, and its sensitivity dIOUT/dV from a gate offset of 1 mV either way on the table model, with the rest of the circuit solved again. Each device adds its product in quadrature to its role's share and to IOUT's sigma. The kit draws mismatch on the threshold of each transistor only. Its n-diffusion model (`rndiff`) has no mismatch term, so R1's share is zero, and the sizer refuses a kit whose model draws one. The size file holds, per corner, each device's sensitivity and gate sigma, each role's share, sigma, and the 3-sigma range of IOUT. `hunt size biasgen` prints a line per corner with the shares.
+
 ## Results
 
 Each figure is from the sizer (`hunt size biasgen`) and from ngspice on the generated netlist (`benches/biasgen_dc.cir`, held against the sizer by `tests/test_biasgen_predictions.py`).
 
 | corner | IOUT sizer (uA) | IOUT ngspice (uA) | supply sizer (uA) | supply ngspice (uA) | R1 (kohm) | start-up current (uA) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 9.98 | 9.97 | 23.5 | 23.48 | 4.87 | 7.49 |
-| ss_cold | 8.22 | 8.22 | 20.5 | 20.44 | 4.66 | 4.08 |
-| ss_hot | 9.67 | 9.66 | 21.7 | 21.71 | 5.57 | 5.48 |
-| ff_hot | 11.76 | 11.75 | 26.7 | 26.73 | 4.98 | 11.13 |
-| ff_cold | 10.39 | 10.38 | 26.7 | 26.67 | 4.17 | 10.71 |
-| sf_cold | 8.72 | 8.71 | 22.1 | 22.07 | 4.42 | 3.36 |
-| fs_cold | 9.13 | 9.13 | 22.2 | 22.23 | 4.42 | 7.93 |
+| tt | 10.170 | 10.160 | 23.64 | 23.63 | 3.74 | 7.49 |
+| ss_cold | 8.995 | 8.988 | 20.40 | 20.38 | 3.58 | 4.08 |
+| ss_hot | 9.915 | 9.910 | 21.85 | 21.84 | 4.27 | 5.48 |
+| ff_hot | 11.435 | 11.432 | 26.99 | 27.00 | 3.82 | 11.13 |
+| ff_cold | 10.481 | 10.480 | 26.68 | 26.69 | 3.20 | 10.71 |
+| sf_cold | 9.541 | 9.534 | 21.86 | 21.87 | 3.40 | 3.36 |
+| fs_cold | 9.600 | 9.590 | 22.53 | 22.51 | 3.40 | 7.93 |
 
-Over the corners IOUT spans 0.82 to 1.18 times its tt value. The PTAT slope dominates, and the resistor's tc1 of +1.42e-3 per kelvin cancels only part of it. The res corners then push ss_cold lower (resistors high) and ff_hot higher (resistors low). The supply adds to the spread, because ff runs at 1.26 V and ss, sf and fs at 1.14 V: at tt, IOUT rises 4.9% from 1.14 to 1.26 V. The nfets' output conductance in weak inversion sets most of it, and it stays near 2.2% per 120 mV of VDS even at L = 8 um, so M2 (whose VDS follows VDD) and MO (whose VDS is VDD - 0.6 V) move the current. Cascodes on the two were not tried.
+Over the corners IOUT spans 0.88 to 1.12 times its tt value, 1.27 times from end to end. The PTAT slope and the resistor's res levels set most of it (the study below).
 
-At tt the core carries 9.74 uA. By n UT ln(K) / R, with n = 1.23 from the table's highest gm/ID, it would carry 9.03 uA, so the simulated PTAT current is 7.9% over the hand figure. The pair runs in moderate inversion (M1 at gm/ID 22 against its peak of 31.5), which raises the difference of the two gate voltages over its weak-inversion value.
-
-Mismatch was run on 30 samples at tt with `hunt.sizer.biasgen.iout_samples` (seeds 1 to 3, ten copies a run). The mean is 9.98 uA and sigma is 0.220 uA, so 3 sigma is 6.6% of the mean. In signoff's own 30 samples (`iref_mc`), IOUT ran from 9.63 to 10.47 uA. Most of the spread comes from the pfet mirror, because an error in PA's current reaches the output once through M1 and again through the loop.
+The weak-inversion figure n UT ln(K) / R, with n = 1.23 from the table's highest gm/ID, puts the current through R1 at 17.6 uA at tt, and the core carries 20.0 uA, 13% more. M1 runs at eight times M2's current density, in moderate inversion (gm/ID 19.8 against the table's 31.5), which raises the difference of the two gate voltages over its weak-inversion value. The first core, at K = 4, was 7.9% over the same figure.
 
 Start-up, from `signoff run signoff/biasgen.toml` on the schematic. Each entry is settle_us, the time after the ramp ends until IOUT stays within 5% of its final value.
 
 | corner | 1 us | 10 us | 100 us | 1 ms |
 | --- | --- | --- | --- | --- |
-| tt | 1.14 | 0 | 0 | 0 |
-| ss_cold | 2.02 | 0.74 | 0 | 0 |
-| ss_hot | 1.53 | 0 | 0 | 0 |
-| ff_hot | 0.87 | 0 | 0 | 0 |
-| ff_cold | 0.87 | 0 | 0 | 0 |
-| sf_cold | 2.21 | 1.07 | 0 | 0 |
-| fs_cold | 1.24 | 0 | 0 | 0 |
+| tt | 1.32 | 0 | 0 | 0 |
+| ss_cold | 2.42 | 1.16 | 0 | 0 |
+| ss_hot | 1.83 | 0.15 | 0 | 0 |
+| ff_hot | 0.94 | 0 | 0 | 0 |
+| ff_cold | 0.96 | 0 | 0 | 0 |
+| sf_cold | 2.63 | 1.42 | 0 | 0 |
+| fs_cold | 1.42 | 0 | 0 | 0 |
 
-Over 10 samples at tt, the 1 us and 1 ms ramps settle within 1.19 us. The bench prints no settle_us unless the final IOUT lies between 7 and 14 uA, so a generator that stays in its zero-current state fails the row.
+Over 10 samples at tt, the 1 us and 1 ms ramps settle within 1.43 us, and over signoff's 30 samples at tt IOUT runs from 10.02 to 10.47 uA. The bench prints no settle_us unless the final IOUT lies between 7 and 14 uA, so a generator that stays in its zero-current state fails the row. With the injector deleted (`tests/faults/biasgen_no_startup.patch`), the core stays in that state on the 1 ms ramp at tt and at every cold corner, and starts from leakage only at ss_hot and ff_hot (a one-off run of the bench at the seven corners).
+
+## Study of the spread
+
+The study was run on the first core (K = 4, MO a copy of M1, the design of the bias-window issue) and on the core chosen here. `make biasgen-study` prints every table below from the sizer (`benches/biasgen_study.py`); the first core's tables come from the same script run on that design file as it stood before this change.
+
+### Mismatch by group
+
+Each entry is a group's share of IOUT's sigma, in percent of IOUT.
+
+| corner | first core: sigma | mirror | pair | output | chosen core: sigma | mirror | pair | output |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 2.71 | 2.51 | 0.90 | 0.49 | 1.13 | 1.06 | 0.38 | 0.12 |
+| ss_cold | 3.79 | 3.58 | 1.09 | 0.57 | 1.65 | 1.58 | 0.47 | 0.13 |
+| ss_hot | 2.42 | 2.24 | 0.80 | 0.44 | 1.03 | 0.97 | 0.34 | 0.11 |
+| ff_hot | 2.07 | 1.87 | 0.77 | 0.43 | 0.85 | 0.78 | 0.33 | 0.11 |
+| ff_cold | 3.14 | 2.91 | 1.04 | 0.55 | 1.27 | 1.19 | 0.43 | 0.14 |
+| sf_cold | 3.74 | 3.53 | 1.08 | 0.57 | 1.65 | 1.58 | 0.46 | 0.13 |
+| fs_cold | 3.09 | 2.85 | 1.05 | 0.57 | 1.30 | 1.21 | 0.45 | 0.14 |
+
+The start-up devices' share is under 0.01% at every corner, and R1's is zero. The mirror dominates in both cores. An error e in PA's current against PB's moves M2's current by e / ln K, and M1's by e (1 + 1 / ln K), so the first core's output, a copy of M1, took 1.72 e and the chosen one's takes 0.48 e. The spread is largest in the cold, where the pfets run at their lowest density and the nfets deepest in weak inversion.
+
+Two runs hold the prediction:
+
+- Gate offsets in ngspice (`hunt.sizer.biasgen.offset_currents`, one deck with a copy of the generator per device, each with a source of that device's predicted gate sigma in its gate). The shares agree within 3.2%: at tt mirror 1.061% against 1.074%, pair 0.383% against 0.386%, output 0.1205% against 0.1206%; at ss_cold 1.578% against 1.529%, 0.470% against 0.465% and 0.1346% against 0.1360% (sizer against ngspice). `test_each_groups_share_matches_its_gate_offsets_in_ngspice` holds each within 10%.
+- 200 mismatch samples at tt, ss_cold, sf_cold and ff_hot, each corner at its resistor level (`make biasgen-montecarlo`, one deck a sample on the kit's mismatch sections, seeds 1 to 200, the same seeds at every corner, so sample K is the same draw at each). The results are committed in `tests/cases/biasgen_montecarlo.txt` with the netlist's sha256, and `test_the_predicted_sigma_matches_the_200_sample_runs` holds the prediction within 15%.
+
+| corner | sigma predicted (%) | sigma of 200 samples (%) | mean of 200 samples (uA) | 3-sigma range predicted (uA) | 3-sigma range of the samples (uA) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 1.13 | 1.12 | 10.161 | 9.824 to 10.516 | 9.819 to 10.503 |
+| ss_cold | 1.65 | 1.55 | 8.988 | 8.549 to 9.441 | 8.568 to 9.407 |
+| sf_cold | 1.65 | 1.63 | 9.534 | 9.068 to 10.014 | 9.068 to 10.000 |
+| ff_hot | 0.85 | 0.86 | 11.434 | 11.142 to 11.727 | 11.137 to 11.730 |
+
+The prediction lies within 7% of the samples' sigma at every corner, and at ss_cold, where the low end binds, it is the larger. The runs are one deck a sample, as signoff runs its samples. A first run with ten copies of the generator a deck (seeds 1 to 20) gave 1.29, 1.79, 1.88 and 1.00% at the same corners, 15 to 16% over these, and a further 400 samples at tt in that form (seeds 21 to 60) gave 1.27%. In that run the two units of PA drew a threshold spread 13% over the kit's coefficient (their normalised delvto, read back from ngspice, had a sigma of 1.13 over 190 draws each, while the 65,000 nfet draws of the same decks had 1.00), and a regression of IOUT on each device's drawn delvto in the batched decks gave sensitivities within 3.4% of the sizer's. So the committed runs are never batched. The same batching, with five copies, is used by the unit's own alpha runs (`cdu.alpha_samples`), which were not rerun one deck a sample here.
+
+For the first core, the prediction gave 2.71, 3.79, 3.74 and 2.07% at the same four corners. The plan's review had 2.63, 3.65, 3.77 and 2.05% from 200 samples of it, one deck a sample.
+
+### Supply step
+
+IOUT's rise from 1.14 to 1.26 V at each corner's process and temperature, split by holding the VDS of one group of devices at its low-supply value in the sizer's operating point. The parts add up to the step within 0.01 point.
+
+| corner | first core: step (%) | MO | mirror | M2 | chosen core: step (%) | MO | mirror | M2 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 4.91 | 2.01 | 0.94 | 1.97 | 1.68 | 1.10 | 0.42 | 0.16 |
+| ss_cold | 6.57 | 2.58 | 1.13 | 2.90 | 2.17 | 1.32 | 0.51 | 0.37 |
+| ss_hot | 4.32 | 1.73 | 0.90 | 1.69 | 1.50 | 0.95 | 0.41 | 0.14 |
+| ff_hot | 4.10 | 1.68 | 0.85 | 1.54 | 1.42 | 0.96 | 0.37 | 0.07 |
+| ff_cold | 5.92 | 2.48 | 1.02 | 2.46 | 1.97 | 1.35 | 0.44 | 0.19 |
+| sf_cold | 6.90 | 2.56 | 1.05 | 3.32 | 2.16 | 1.31 | 0.46 | 0.39 |
+| fs_cold | 6.01 | 2.52 | 1.12 | 2.39 | 2.04 | 1.36 | 0.50 | 0.21 |
+
+M1's part is -0.01 to -0.07 points. In the first core M2's output conductance and MO's each gave about 2 points at tt. M2's VDS follows VDD, and in the first core the error that this puts into M2's current reached the output through M1, which MO copied. MO now copies M2 on M2's own source, and M2's part falls to 0.16 points at tt. MO's own output conductance is degenerated by R1, which it shares with M2, so its part falls by half. The mirror's part, PA's VSD following VDD, falls from 0.94 to 0.42 points at tt. The factor 1 / ln K would take it to 0.26 points, and the shorter mirror (L 2 against 2.5) has the higher output conductance. An ngspice run at tt with the output held 0.54 V above VSS, so that MO's VDS stays put, gives a step of 0.58% against 1.68% with the output held 0.6 V below VDD, so MO's part is 1.10 points in ngspice and in the sizer (`test_the_outputs_share_of_the_supply_step_matches_ngspice_with_its_drain_held`).
+
+### Resistor
+
+`res_generic_nd` moves IOUT by 1.25 times between its low and high levels at every corner (1.23 in the first core), and the locked corners pair ss with res high and ff with res low, so the resistor sets most of the corner spread. With every resistor at nominal the chosen core spans 1.18 times over the corners, and 1.27 times at the corners' own levels (1.22 and 1.43 in the first core). ngspice at tt with res low and high gives 11.436 and 9.136 uA against the sizer's 11.441 and 9.139 uA (`test_iout_at_the_other_res_levels_matches_ngspice_at_tt`).
+
+| corner | res | IOUT at res low (uA) | nominal | high |
+| --- | --- | --- | --- | --- |
+| tt | nominal | 11.441 | 10.170 | 9.139 |
+| ss_cold | high | 11.256 | 10.004 | 8.995 |
+| ss_hot | high | 12.397 | 11.019 | 9.915 |
+| ff_hot | low | 11.435 | 10.181 | 9.169 |
+| ff_cold | low | 10.481 | 9.328 | 8.384 |
+| sf_cold | nominal | 10.724 | 9.541 | 8.582 |
+| fs_cold | nominal | 10.792 | 9.600 | 8.625 |
 
 ## The bias window
 
-The unit's IB1 is k x IBIAS. With the plan's budget (the CDBA at IBIAS x (10 + 4.05 k) and the buffer's output spread on top, the generator at 40 uA, 340 uA in all, and 25 uA plus 3 uA of IB1 for MS_n), the generator must stay inside (28 uA / k) to (300 uA / (10 + 4.05 k + s)). Here s is 0.626, the buffer's output quiescent spread per IBIAS (25.11 uA at ff_hot against 18.85 uA at tt, at 10 uA). The corner spread of 1.43 needs k of 3.09 or more, and at 4 the low end would reach the 7 uA of the generator's own row.
+The unit's IB1 is k x IBIAS. The CDBA draws IBIAS x (10 + 4.05 k + s), where s is 0.626, the buffer's output quiescent spread per IBIAS (read from `build/size/buffer.json`). The window check (`hunt.sizer.window`, run by `hunt size cdu`) reads the generator's IOUT, supply current and predicted sigma at every corner from `build/size/biasgen.json` and checks two ends:
 
-We chose k = 3.5, which is written into the unit's design file with the unit's share of the budget. The sizer checks the window (`hunt.sizer.window`, run by `hunt size cdu`):
+- Low end: k x IOUT x (1 - 3 sigma) covers 25 uA of all-pass peak and 3 uA for MS_n, at the corner where IOUT less its 3 sigma is least.
+- High end: the CDBA at IOUT x (1 + 3 sigma) and the generator's own supply, raised by the same 3 sigma because its core carries the output's error, stay within 340 uA, at the corner where that sum is largest.
 
-| | window | generator | margin |
-| --- | --- | --- | --- |
-| low end (ss_cold) | 8.00 uA | 8.22 uA | 0.78 uA of IB1 |
-| high end (ff_hot) | 12.10 uA | 11.76 uA | 8.3 uA of the 340 uA |
-| low end with 3 sigma | 8.00 uA | 7.68 uA | -1.12 uA of IB1, missed |
-| high end with 3 sigma | 12.10 uA | 12.54 uA | -10.9 uA of the 340 uA, missed |
+The check runs once at the corners alone and once with the mismatch. We keep k = 3.5, and R1 was set (31.7 um) so that the two ends keep about the same relative margin with the mismatch.
 
-With its mismatch, the generator fits no k: the spread of 1.43 times 1.066 / 0.934 needs a window ratio of 1.63, and that needs k of 4.23 or more, where the low end falls to 6.6 uA, under the generator's own 7 uA. Both mismatch ends stand in `signoff/pending`. The unit's sources still give k = 3 (hunt:size:cdu:k) until the unit's rework.
+| | corner | generator | window | margin |
+| --- | --- | --- | --- | --- |
+| low end | ss_cold | 8.995 uA | 8.000 uA | 3.48 uA of IB1 |
+| high end | ff_hot | 11.435 uA, 27.0 uA of its own | 12.621 uA | 29.4 uA of the 340 uA |
+| low end with 3 sigma | ss_cold | 8.995 less 4.96%, 8.549 uA | 8.000 uA | 1.92 uA of IB1, 6.9% |
+| high end with 3 sigma | ff_hot | 11.435 plus 2.56%, 11.727 uA, 27.7 uA of its own | 12.593 uA | 21.5 uA of the 340 uA, 6.7% of the CDBA's draw |
 
-## Cores tried
+The window spans 1.574 times at k = 3.5 with the generator's supply at ff_hot, and the generator's 3-sigma range spans 11.727 / 8.549 = 1.372 times. The unit's sources still give k = 3 (hunt:size:cdu:k) until the unit's rework.
 
-Each variant was sized at every corner and run over 30 mismatch samples at tt with the project's runner (the kit's spinit loaded).
+## Attempts
+
+Each attempt was sized at every corner, with its mismatch predicted, and checked against the window at k = 3.5 by the same arithmetic as `hunt.sizer.window`. The first core is in the first row.
+
+| core | IOUT over corners (uA) | 3 sigma at ss_cold / ff_hot | 3-sigma range (uA) | window margins at k = 3.5, low and high | sizer misses |
+| --- | --- | --- | --- | --- | --- |
+| first core: K = 4, MO copies M1, mirror 8/2.5, R1 41.3 | 8.22 to 11.76 | 11.4% / 6.2% | 7.29 to 12.49 | -2.49 uA of IB1 (missed), +1.8 uA | none |
+| 1: K = 4, MO copies M2 over a resistor of its own (R2 = R1 = 41.3) | 8.61 to 11.32 | 5.3% / 2.8% | 8.15 to 11.63 | +0.52 uA, +24.1 uA | none |
+| 2: K = 4, MO on M2's source, R1 20.0 | 8.93 to 11.72 | 5.5% / 2.8% | 8.44 to 12.05 | +1.55 uA, +13.2 uA | none, but PA at 1.003 uA/um at ss_cold and M2 5 mV over its margin at sf_cold |
+| 2 with the mirror at L 3, 3.5 or 4 (R1 19.8 or 20.65) | | | | | M2 15 to 58 mV out of saturation at sf_cold, and PA or PB under 1 uA/um at L 3.5 and 4 |
+| 3 (chosen): K = 8, M1 20 units, M2 and MO 160, mirror 8/2, R1 31.7 | 8.99 to 11.43 | 5.0% / 2.6% | 8.55 to 11.73 | +1.92 uA, +21.5 uA | none; PA at 1.01 uA/um, M2 12 mV over |
+| 3 with the mirror at L 2.2 (R1 31.5) | 9.06 to 11.50 | 4.4% / 2.4% | 8.66 to 11.77 | +2.31 uA, +20.4 uA | M2 1.4 mV out of saturation at sf_cold |
+| 3 with the pair at L 3 (R1 30.8) | 9.05 to 11.50 | 4.8% / 2.5% | 8.61 to 11.79 | +2.14 uA, +19.8 uA | none; PA at 1.01 uA/um, M2 16 mV over |
+
+Attempt 1 fits, but the output then depends on R1 and R2 matching, which the kit does not model, so a real mismatch of the two resistors would go unseen. Attempt 2 shares R1, which needs no matching resistor, and fits, but the density and saturation checks leave almost nothing. The mirror cannot be made longer at K = 4, because its VSG at sf_cold, where the pfet at 1 uA per um is in strong inversion (0.96 V at L 2, 0.99 V at L 2.5), comes out of M2's VDS. Attempt 3 moves to K = 8, which divides the mirror's error by ln 8 instead of ln 4, and takes the extra drop across R1 out of the mirror's length (L 2, 32 mV less VSG at sf_cold). The pair at L 3 gives M2 more room but less gate area, and the chosen core keeps the first core's L 4.
+
+The cores tried in the bias-window issue, with the output copying M1, are kept here for the record (each sized at every corner and run over 30 samples at tt with the project's runner):
 
 | core | IOUT over corners (uA) | max / min | 3 sigma at tt | sizer misses |
 | --- | --- | --- | --- | --- |
@@ -101,26 +188,24 @@ Each variant was sized at every corner and run over 30 mismatch samples at tt wi
 | K = 8, M1 10 units, PA and PB 2 units at L 3 | 8.28 to 11.53 | 1.39 | 10.0% | M2 saturation at ss_cold and sf_cold |
 | K = 4, M1 20 units, PA and PB 2 units at L 3 | 8.03 to 11.71 | 1.46 | 6.4% | M2 saturation at sf_cold, PA density at ss_cold |
 | K = 4, M1 20 units at L 2, PA and PB 2 units at L 2.5 | 8.13 to 11.91 | 1.46 | 7.0% | none |
-| K = 4, M1 30 units at L 2, the same mirror | 7.87 to 11.68 | 1.48 | not run | PA and PB density at ss_cold |
-| K = 4, M1 40 units at L 4, the same mirror (chosen) | 8.22 to 11.76 | 1.43 | 6.6% | none |
-| the same at L 8, M1 80 units | 8.16 to 11.63 | 1.43 | not run | none |
+| K = 4, M1 40 units at L 4, the same mirror (the first core) | 8.22 to 11.76 | 1.43 | 6.6% | none |
 
-A PTAT and CTAT sum was tried as R2 (n diffusion, 1500 squares) from NG to VSS, in a core with K = 4 and an 80-square R1. R2 takes its VGS / R2 from M1 instead of adding to the output, and the loop then settles at a smaller ratio of the two currents. IOUT fell to 0.61 (sf_cold) to 4.45 uA (ff_hot), so we dropped it. A VGS / R reference with its own loop, summed through a second mirror, was not tried. No resistor of the kit has the +3.3e-3 per kelvin that would cancel UT, except the metals, whose sheet resistance is far too low.
+A PTAT and CTAT sum (R2 from NG to VSS) took IOUT to 0.61 to 4.45 uA and was dropped in that issue.
 
 ## Crossings
 
-These ran once in ngspice outside CI, on the generated netlist, with the dc and start-up benches (1 us and 1 ms ramps). Each lies inside the locked corners' range.
+These ran once in ngspice outside CI, on the generated netlist, with the dc and start-up benches (1 us and 1 ms ramps) and `benches/biasgen_injector.cir` for SU's current (`benches/biasgen_study.py --crossings FOLDER`). Each lies inside the locked corners' range.
 
 | crossing | IOUT (uA) | supply (uA) | SU (nA) | settle_us, 1 us and 1 ms |
 | --- | --- | --- | --- | --- |
-| ss, -40 C, 1.14 V, passives low | 10.13 | 24.3 | 0.0 | 2.02, 0 |
-| ff, 85 C, 1.26 V, passives high | 9.59 | 22.5 | 1.9 | 0.88, 0 |
-| ff, 85 C, 1.14 V, passives low | 11.29 | 25.2 | 1.2 | 1.03, 0 |
-| fs, 85 C, 1.14 V | 10.59 | 23.5 | 3.6 | 1.14, 0 |
-| sf, 85 C, 1.14 V | 10.24 | 23.2 | 0.0 | 1.53, 0 |
+| ss, -40 C, 1.14 V, passives low | 11.251 | 24.32 | 0.00 | 2.33, 0 |
+| ff, 85 C, 1.26 V, passives high | 9.165 | 22.64 | 2.39 | 0.93, 0 |
+| ff, 85 C, 1.14 V, passives low | 11.270 | 25.59 | 1.40 | 1.24, 0 |
+| fs, 85 C, 1.14 V | 10.562 | 23.93 | 3.97 | 1.33, 0 |
+| sf, 85 C, 1.14 V | 10.493 | 23.24 | 0.01 | 1.84, 0 |
 
 ## Misses
 
-- Without its injector, the core starts from leakage at tt on the 1 ms ramp (9.98 uA, settle_us 24.68), so the bench prints a figure and the start-up fault is caught without a figure only at the cold corners. The row's 20 us would still fail it there. `test_the_generator_without_its_injector_prints_no_settling[tt]` is a strict expected failure. At ss_hot and ff_hot the core also starts on its own on the 1 ms ramp.
-- The window with mismatch, above.
+- The weak-inversion hand figure n UT ln(K) / R reads the core 13% low at tt (above), over the 10% that `test_the_ptat_current_matches_n_ut_ln_k_over_r_at_tt` allows, so that test is a strict expected failure.
+- The kit models no mismatch of the n-diffusion resistor, so neither the prediction nor the Monte Carlo runs see it. The chosen core needs no matched resistor.
 - The layout is not drawn. Every row of `signoff/biasgen.toml` holds on the schematic only, as its ROW/schematic item.
