@@ -401,7 +401,7 @@ with the unit's rework.
        inside and outside, both orders of the binding corner, refusals).
        Since F4 each end takes 3 sigma of the generator's mismatch at its own
        corner, and the high end the generator's simulated supply there in
-       place of its 40 uA row. At k = 3.5 the re-sized generator gives 8.55
+       place of its 40 uA row. At k = 3.5 the re-sized generator gives 8.547
        uA at ss_cold less 3 sigma against a low end of 8.00 uA, and with 3
        sigma at ff_hot the pair draws 318.5 uA against 340 uA.
    * - E4
@@ -443,7 +443,7 @@ buffer's study and F5 with the native device's table.
        share (2.5% of 2.7% at tt). The output now copies M2 on M2's own
        source, where the mirror's error arrives divided by ln K, and K went
        from 4 to 8 with the mirror shortened to L 2 to give M2 back the drop
-       across R1. IOUT's sigma fell to 1.13% at tt and 1.65% at ss_cold.
+       across R1. IOUT's sigma fell to 1.13% at tt and 1.66% at ss_cold.
        The attempts are in ``designs/biasgen/design.md``.
      - The sizer predicts each group's share at every corner.
        ``test_each_groups_share_matches_its_gate_offsets_in_ngspice`` holds
@@ -459,7 +459,8 @@ buffer's study and F5 with the native device's table.
        low-supply value: MO 2.0, the mirror 0.9 and M2 2.0 points at tt in
        the first core. The chosen core's step is 1.7% (MO 1.1, mirror 0.4, M2
        0.2 points). k is set from a generator that fits the window with its
-       mismatch at every corner (k = 3.5, margins of 6.9% and 6.7%).
+       mismatch at every corner (k = 3.5, margins of 1.91 uA of IB1 and 21.5 uA
+       of the 340 uA).
      - ``test_the_outputs_share_of_the_supply_step_matches_ngspice_with_its_drain_held``
        holds the step and MO's part at tt against ngspice with the output
        held a fixed level above VSS, within 10% (1.10 points in both).

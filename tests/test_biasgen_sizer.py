@@ -8,6 +8,7 @@ from hunt import cli
 from hunt.gmid import corners
 from hunt.kit import HuntError
 from hunt.sizer import biasgen, cdu, topology
+from hunt.sizer.circuit import Circuit, Transistor
 
 DESIGN = "designs/biasgen/biasgen.toml"
 TT = [corner for corner in corners.read_corners() if corner.name == "tt"]
@@ -204,3 +205,25 @@ def test_an_offset_run_that_prints_no_output_current_is_refused(tmp_path):
     with pytest.raises(HuntError, match="printed no IOUT of base, M1"):
         biasgen.offset_currents("netlists/biasgen.spice", TT[0], [("M1", 1e-3)], tmp_path, 0.6,
                                 template="tests/cases/biasgen_offsets_silent.cir")
+
+
+# OFFSET SLOPE
+def test_the_offset_slope_of_a_held_device_is_its_gm():
+    found = cdu.load_tables(TT, "build/gmid")["tt"]["nfet_01v8_lvt"]
+    device = Transistor("MN", "d", "g", "vss", "vss", found, 4.0, 10.0)
+    built = Circuit([device], fixed={"vss": 0.0, "g": 0.45, "d": 0.6})
+    built.solve()
+    # the source holding the drain delivers the device's current, so its current into the circuit falls by gm
+    assert built.offset_slope("MN", "d") == pytest.approx(-built.points["MN"].gm, rel=0.01)
+
+
+def test_the_offset_slope_of_a_degenerated_device_matches_the_hand_figure():
+    found = cdu.load_tables(TT, "build/gmid")["tt"]["nfet_01v8_lvt"]
+    device = Transistor("MN", "d", "g", "s", "vss", found, 4.0, 10.0)
+    built = Circuit([device], fixed={"vss": 0.0, "g": 0.5, "d": 0.6}, resistors=[("RS", "s", "vss", 5e3)])
+    built.solve()
+    point = built.points["MN"]
+    hand = point.gm / (1 + (point.gm + point.gmb) * 5e3 + point.gds * 5e3)
+    assert -built.offset_slope("MN", "d") == pytest.approx(hand, rel=0.02)
+    with pytest.raises(HuntError, match="no transistor MX"):
+        built.offset_slope("MX", "d")

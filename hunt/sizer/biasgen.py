@@ -22,7 +22,7 @@ CORE = ("M1", "M2")                              # the pair, the second one K ti
 DEAD = {"ng": "vss", "pg": "vdd"}                # the zero-current state: the nfet gates at VSS, the pfet gates at VDD
 TNOM = 27.0                                      # C; ngspice ignores the kit's tref = 30 on its resistor models
 BOLTZMANN_Q = 8.617333e-5                        # V per kelvin
-OFFSET_STEP = 1e-3                               # V, the gate offset of the sensitivities' central difference
+OFFSET_STEP = 1e-3                               # V, the gate offset of the sensitivities' difference
 SIGMAS = 3.0
 RESISTOR_MODEL = "rndiff"                        # the kit's model behind res_generic_nd
 
@@ -230,27 +230,6 @@ def resistor_mismatch(path=None):
         raise HuntError(f"{path}: the kit's {RESISTOR_MODEL} model draws mismatch, and the prediction has no resistor term")
 
 
-def sensitivity(built, name, guess, step=OFFSET_STEP):
-    """dIOUT / dV (A/V) for a gate offset of NAME that raises its VGS magnitude, by a central difference.
-
-    The circuit is left solved at the last offset, so the caller solves it again."""
-    transistor = next(transistor for transistor in built.transistors if transistor.name == name)
-
-    # A gate already at the table's edge (a bleed device at VDD) takes the difference from below.
-    offsets = (step, -step)
-    if built.points[name].vgs + step > transistor.table.axes["vgs"][-1]:
-        offsets = (0.0, -step)
-    found = []
-    try:
-        for offset in offsets:
-            transistor.offset = offset
-            built.solve(guess=guess)
-            found.append(output_current(built))
-    finally:
-        transistor.offset = 0.0
-    return (found[0] - found[1]) / (offsets[0] - offsets[1])
-
-
 def gate_sigma(coefficients, device, point):
     """Sigma (V) of one device's threshold, referred to its gate at its own gm/ID.
 
@@ -260,17 +239,16 @@ def gate_sigma(coefficients, device, point):
 
 
 def spread(result, built, coefficients):
-    """IOUT's sigma (A) from every device's threshold mismatch, per device and per role, at a solved point."""
-    guess = dict(built.voltages)
-    gates = {name: gate_sigma(coefficients, device, built.points[name]) for name, device in result.devices.items()}
+    """IOUT's sigma (A) from every device's threshold mismatch, per device and per role, at a solved point.
+
+    Each device's sensitivity is dIOUT / dV for a gate offset that raises its VGS magnitude, on the circuit
+    linearised at the point."""
     devices, groups = {}, {}
-    try:
-        for name, device in result.devices.items():
-            slope = sensitivity(built, name, guess)
-            devices[name] = {"sensitivity": slope, "sigma_gate": gates[name], "sigma": abs(slope) * gates[name]}
-            groups[device.role] = groups.get(device.role, 0.0) + (slope * gates[name]) ** 2
-    finally:
-        built.solve(guess=guess)
+    for name, device in result.devices.items():
+        slope = -built.offset_slope(name, "iout", OFFSET_STEP)
+        sigma_gate = gate_sigma(coefficients, device, built.points[name])
+        devices[name] = {"sensitivity": slope, "sigma_gate": sigma_gate, "sigma": abs(slope) * sigma_gate}
+        groups[device.role] = groups.get(device.role, 0.0) + (slope * sigma_gate) ** 2
     groups = {role: math.sqrt(value) for role, value in groups.items()}
     resistors = {element.name: 0.0 for element in result.topology.elements if element.is_resistor}
     total = math.sqrt(sum(value ** 2 for value in groups.values()))
@@ -437,7 +415,7 @@ MONTE_CARLO_TARGET = "make biasgen-montecarlo"
 MONTE_CARLO_TITLE = f"# made by '{MONTE_CARLO_TARGET}' (hunt montecarlo biasgen); do not edit"
 MONTE_CARLO_CORNERS = ("tt", "ss_cold", "sf_cold", "ff_hot")
 
-# One deck a sample, as signoff runs its samples. Ten copies a deck drew 12% more sigma at tt on this generator
+# One deck a sample, as signoff runs its samples. Ten copies a deck drew 15% more sigma at tt on this generator
 # (1.29% against 1.12% over 200 samples), so the committed runs are never batched.
 MONTE_CARLO_COPIES = 1
 MONTE_CARLO_COLUMNS = "# corner sample iout_uA"

@@ -135,6 +135,33 @@ class Circuit:
         voltages[:] = start
         return False
 
+    def offset_slope(self, name, node, step=1e-3):
+        """d(current into NODE) / dV for a gate offset of transistor NAME, on the linearised circuit at the solved point.
+
+        A gate at the table's top edge (a device with its gate on VDD) is stepped from below only."""
+        transistor = next((found for found in self.transistors if found.name == name), None)
+        if transistor is None:
+            raise HuntError(f"no transistor {name} in the circuit")
+        voltages = np.array([self.voltages[node_name] for node_name in self.nodes])
+        offsets = (step, -step)
+        if self.points[name].vgs + step > transistor.table.axes["vgs"][-1] - STEP:
+            offsets = (0.0, -step)
+        shifted = []
+        try:
+            for offset in offsets:
+                transistor.offset = offset
+                shifted.append(self._kcl(voltages)[0])
+        finally:
+            transistor.offset = 0.0
+        direct = (shifted[0] - shifted[1]) / (offsets[0] - offsets[1])
+        _, jacobian = self._kcl(voltages)
+        free = np.array([self.index[free_node] for free_node in self.free], dtype=int)
+        moved = np.zeros(len(self.nodes))
+        if len(free):
+            moved[free] = np.linalg.solve(jacobian[np.ix_(free, free)], -direct[free])
+        row = self.index[node]
+        return -float(direct[row] + jacobian[row] @ moved)
+
     def current_into(self, node):
         """DC current that flows out of the circuit into an ideal source holding NODE."""
         voltages = np.array([self.voltages[name] for name in self.nodes])

@@ -90,30 +90,30 @@ Each entry is a group's share of IOUT's sigma, in percent of IOUT.
 | corner | first core: sigma | mirror | pair | output | chosen core: sigma | mirror | pair | output |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 2.71 | 2.51 | 0.90 | 0.49 | 1.13 | 1.06 | 0.38 | 0.12 |
-| ss_cold | 3.79 | 3.58 | 1.09 | 0.57 | 1.65 | 1.58 | 0.47 | 0.13 |
+| ss_cold | 3.75 | 3.54 | 1.08 | 0.57 | 1.66 | 1.59 | 0.47 | 0.13 |
 | ss_hot | 2.42 | 2.24 | 0.80 | 0.44 | 1.03 | 0.97 | 0.34 | 0.11 |
-| ff_hot | 2.07 | 1.87 | 0.77 | 0.43 | 0.85 | 0.78 | 0.33 | 0.11 |
-| ff_cold | 3.14 | 2.91 | 1.04 | 0.55 | 1.27 | 1.19 | 0.43 | 0.14 |
-| sf_cold | 3.74 | 3.53 | 1.08 | 0.57 | 1.65 | 1.58 | 0.46 | 0.13 |
-| fs_cold | 3.09 | 2.85 | 1.05 | 0.57 | 1.30 | 1.21 | 0.45 | 0.14 |
+| ff_hot | 2.07 | 1.87 | 0.77 | 0.43 | 0.85 | 0.78 | 0.32 | 0.11 |
+| ff_cold | 3.13 | 2.91 | 1.04 | 0.55 | 1.27 | 1.19 | 0.43 | 0.14 |
+| sf_cold | 3.72 | 3.52 | 1.07 | 0.57 | 1.65 | 1.58 | 0.46 | 0.13 |
+| fs_cold | 3.09 | 2.85 | 1.05 | 0.57 | 1.31 | 1.22 | 0.45 | 0.14 |
 
 The start-up devices' share is under 0.01% at every corner, and R1's is zero. The mirror dominates in both cores. An error e in PA's current against PB's moves M2's current by e / ln K, and M1's by e (1 + 1 / ln K), so the first core's output, a copy of M1, took 1.72 e and the chosen one's takes 0.48 e. The spread is largest in the cold, where the pfets run at their lowest density and the nfets deepest in weak inversion.
 
 Two runs hold the prediction:
 
-- Gate offsets in ngspice (`hunt.sizer.biasgen.offset_currents`, one deck with a copy of the generator per device, each with a source of that device's predicted gate sigma in its gate). The shares agree within 3.2%: at tt mirror 1.061% against 1.074%, pair 0.383% against 0.386%, output 0.1205% against 0.1206%; at ss_cold 1.578% against 1.529%, 0.470% against 0.465% and 0.1346% against 0.1360% (sizer against ngspice). `test_each_groups_share_matches_its_gate_offsets_in_ngspice` holds each within 10%.
+- Gate offsets in ngspice (`hunt.sizer.biasgen.offset_currents`, one deck with a copy of the generator per device, each with a source of that device's predicted gate sigma in its gate). The shares agree within 3.8%. At tt the mirror gives 1.061% against 1.074%, the pair 0.383% against 0.386% and the output 0.1206% against 0.1206%, and at ss_cold 1.586% against 1.529%, 0.473% against 0.465% and 0.1334% against 0.1360% (sizer against ngspice). `test_each_groups_share_matches_its_gate_offsets_in_ngspice` holds each within 10%.
 - 200 mismatch samples at tt, ss_cold, sf_cold and ff_hot, each corner at its resistor level (`make biasgen-montecarlo`, one deck a sample on the kit's mismatch sections, seeds 1 to 200, the same seeds at every corner, so sample K is the same draw at each). The results are committed in `tests/cases/biasgen_montecarlo.txt` with the netlist's sha256, and `test_the_predicted_sigma_matches_the_200_sample_runs` holds the prediction within 15%.
 
 | corner | sigma predicted (%) | sigma of 200 samples (%) | mean of 200 samples (uA) | 3-sigma range predicted (uA) | 3-sigma range of the samples (uA) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 1.13 | 1.12 | 10.161 | 9.824 to 10.516 | 9.819 to 10.503 |
-| ss_cold | 1.65 | 1.55 | 8.988 | 8.549 to 9.441 | 8.568 to 9.407 |
+| tt | 1.13 | 1.12 | 10.161 | 9.824 to 10.515 | 9.819 to 10.503 |
+| ss_cold | 1.66 | 1.55 | 8.988 | 8.547 to 9.443 | 8.568 to 9.407 |
 | sf_cold | 1.65 | 1.63 | 9.534 | 9.068 to 10.014 | 9.068 to 10.000 |
-| ff_hot | 0.85 | 0.86 | 11.434 | 11.142 to 11.727 | 11.137 to 11.730 |
+| ff_hot | 0.85 | 0.86 | 11.434 | 11.144 to 11.726 | 11.137 to 11.730 |
 
-The prediction lies within 7% of the samples' sigma at every corner, and at ss_cold, where the low end binds, it is the larger. The runs are one deck a sample, as signoff runs its samples. A first run with ten copies of the generator a deck (seeds 1 to 20) gave 1.29, 1.79, 1.88 and 1.00% at the same corners, 15 to 16% over these, and a further 400 samples at tt in that form (seeds 21 to 60) gave 1.27%. In that run the two units of PA drew a threshold spread 13% over the kit's coefficient (their normalised delvto, read back from ngspice, had a sigma of 1.13 over 190 draws each, while the 65,000 nfet draws of the same decks had 1.00), and a regression of IOUT on each device's drawn delvto in the batched decks gave sensitivities within 3.4% of the sizer's. So the committed runs are never batched. The same batching, with five copies, is used by the unit's own alpha runs (`cdu.alpha_samples`), which were not rerun one deck a sample here.
+The prediction lies within 7% of the samples' sigma at every corner (tt 1.011 times, ss_cold 1.068, sf_cold 1.014, ff_hot 0.981), and at ss_cold, where the low end binds, it is the larger. The runs are one deck a sample, as signoff runs its samples. A first run with ten copies of the generator a deck (seeds 1 to 20) gave 1.29, 1.79, 1.88 and 1.00% at the same corners, 15 to 16% over these, and a further 400 samples at tt in that form (seeds 21 to 60) gave 1.27%. In that run the two units of PA drew a threshold spread 13% over the kit's coefficient (their normalised delvto, read back from ngspice, had a sigma of 1.13 over 190 draws each, while the 65,000 nfet draws of the same decks had 1.00), and a regression of IOUT on each device's drawn delvto in the batched decks gave sensitivities within 3.4% of the sizer's. So the committed runs are never batched. The same batching, with five copies, is used by the unit's own alpha runs (`cdu.alpha_samples`), which were not rerun one deck a sample here.
 
-For the first core, the prediction gave 2.71, 3.79, 3.74 and 2.07% at the same four corners. The plan's review had 2.63, 3.65, 3.77 and 2.05% from 200 samples of it, one deck a sample.
+For the first core, the prediction gives 2.71, 3.75, 3.72 and 2.07% at the same four corners. The plan's review had 2.63, 3.65, 3.77 and 2.05% from 200 samples of it, one deck a sample.
 
 ### Supply step
 
@@ -152,16 +152,16 @@ The unit's IB1 is k x IBIAS. The CDBA draws IBIAS x (10 + 4.05 k + s), where s i
 - Low end: k x IOUT x (1 - 3 sigma) covers 25 uA of all-pass peak and 3 uA for MS_n, at the corner where IOUT less its 3 sigma is least.
 - High end: the CDBA at IOUT x (1 + 3 sigma) and the generator's own supply, raised by the same 3 sigma because its core carries the output's error, stay within 340 uA, at the corner where that sum is largest.
 
-The check runs once at the corners alone and once with the mismatch. We keep k = 3.5, and R1 was set (31.7 um) so that the two ends keep about the same relative margin with the mismatch.
+The check runs once at the corners alone and once with the mismatch. We keep k = 3.5, and R1 was set (31.7 um) so that the two ends keep about the same relative margin with the mismatch (6.8% of the low end's 28 uA and 7.4% of the CDBA's draw).
 
 | | corner | generator | window | margin |
 | --- | --- | --- | --- | --- |
 | low end | ss_cold | 8.995 uA | 8.000 uA | 3.48 uA of IB1 |
 | high end | ff_hot | 11.435 uA, 27.0 uA of its own | 12.621 uA | 29.4 uA of the 340 uA |
-| low end with 3 sigma | ss_cold | 8.995 less 4.96%, 8.549 uA | 8.000 uA | 1.92 uA of IB1, 6.9% |
-| high end with 3 sigma | ff_hot | 11.435 plus 2.56%, 11.727 uA, 27.7 uA of its own | 12.593 uA | 21.5 uA of the 340 uA, 6.7% of the CDBA's draw |
+| low end with 3 sigma | ss_cold | 8.995 less 4.98%, 8.547 uA | 8.000 uA | 1.91 uA of IB1, 6.8% |
+| high end with 3 sigma | ff_hot | 11.435 plus 2.54%, 11.726 uA, 27.7 uA of its own | 12.593 uA | 21.5 uA of the 340 uA, 7.4% of the CDBA's draw |
 
-The window spans 1.574 times at k = 3.5 with the generator's supply at ff_hot, and the generator's 3-sigma range spans 11.727 / 8.549 = 1.372 times. The unit's sources still give k = 3 (hunt:size:cdu:k) until the unit's rework.
+The window spans 1.574 times at k = 3.5 with the generator's supply at ff_hot, and the generator's 3-sigma range spans 11.726 / 8.547 = 1.372 times. The unit's sources still give k = 3 (hunt:size:cdu:k) until the unit's rework.
 
 ## Attempts
 
@@ -169,12 +169,12 @@ Each attempt was sized at every corner, with its mismatch predicted, and checked
 
 | core | IOUT over corners (uA) | 3 sigma at ss_cold / ff_hot | 3-sigma range (uA) | window margins at k = 3.5, low and high | sizer misses |
 | --- | --- | --- | --- | --- | --- |
-| first core: K = 4, MO copies M1, mirror 8/2.5, R1 41.3 | 8.22 to 11.76 | 11.4% / 6.2% | 7.29 to 12.49 | -2.49 uA of IB1 (missed), +1.8 uA | none |
-| 1: K = 4, MO copies M2 over a resistor of its own (R2 = R1 = 41.3) | 8.61 to 11.32 | 5.3% / 2.8% | 8.15 to 11.63 | +0.52 uA, +24.1 uA | none |
-| 2: K = 4, MO on M2's source, R1 20.0 | 8.93 to 11.72 | 5.5% / 2.8% | 8.44 to 12.05 | +1.55 uA, +13.2 uA | none, but PA at 1.003 uA/um at ss_cold and M2 5 mV over its margin at sf_cold |
+| first core: K = 4, MO copies M1, mirror 8/2.5, R1 41.3 | 8.22 to 11.76 | 11.2% / 6.2% | 7.30 to 12.49 | -2.46 uA of IB1 (missed), +1.8 uA | none |
+| 1: K = 4, MO copies M2 over a resistor of its own (R2 = R1 = 41.3) | 8.61 to 11.32 | 5.2% / 2.8% | 8.15 to 11.63 | +0.54 uA, +24.1 uA | none |
+| 2: K = 4, MO on M2's source, R1 20.0 | 8.93 to 11.72 | 5.5% / 2.8% | 8.44 to 12.05 | +1.54 uA, +13.1 uA | none, but PA at 1.003 uA/um at ss_cold and M2 5 mV over its margin at sf_cold |
 | 2 with the mirror at L 3, 3.5 or 4 (R1 19.8 or 20.65) | | | | | M2 15 to 58 mV out of saturation at sf_cold, and PA or PB under 1 uA/um at L 3.5 and 4 |
-| 3 (chosen): K = 8, M1 20 units, M2 and MO 160, mirror 8/2, R1 31.7 | 8.99 to 11.43 | 5.0% / 2.6% | 8.55 to 11.73 | +1.92 uA, +21.5 uA | none; PA at 1.01 uA/um, M2 12 mV over |
-| 3 with the mirror at L 2.2 (R1 31.5) | 9.06 to 11.50 | 4.4% / 2.4% | 8.66 to 11.77 | +2.31 uA, +20.4 uA | M2 1.4 mV out of saturation at sf_cold |
+| 3 (chosen): K = 8, M1 20 units, M2 and MO 160, mirror 8/2, R1 31.7 | 8.99 to 11.43 | 5.0% / 2.5% | 8.55 to 11.73 | +1.91 uA, +21.5 uA | none; PA at 1.01 uA/um, M2 12 mV over |
+| 3 with the mirror at L 2.2 (R1 31.5) | 9.06 to 11.50 | 4.4% / 2.4% | 8.66 to 11.77 | +2.31 uA, +20.5 uA | M2 1.4 mV out of saturation at sf_cold |
 | 3 with the pair at L 3 (R1 30.8) | 9.05 to 11.50 | 4.8% / 2.5% | 8.61 to 11.79 | +2.14 uA, +19.8 uA | none; PA at 1.01 uA/um, M2 16 mV over |
 
 Attempt 1 fits, but the output then depends on R1 and R2 matching, which the kit does not model, so a real mismatch of the two resistors would go unseen. Attempt 2 shares R1, which needs no matching resistor, and fits, but the density and saturation checks leave almost nothing. The mirror cannot be made longer at K = 4, because its VSG at sf_cold, where the pfet at 1 uA per um is in strong inversion (0.96 V at L 2, 0.99 V at L 2.5), comes out of M2's VDS. Attempt 3 moves to K = 8, which divides the mirror's error by ln 8 instead of ln 4, and takes the extra drop across R1 out of the mirror's length (L 2, 32 mV less VSG at sf_cold). The pair at L 3 gives M2 more room but less gate area, and the chosen core keeps the first core's L 4.
