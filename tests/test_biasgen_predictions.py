@@ -31,6 +31,15 @@ def resistors(tmp_path_factory):
         return dict(pool.map(run, CORNERS))
 
 
+@pytest.fixture(scope="module")
+def view(biasgen_result, tmp_path_factory):
+    """The sized generator's netlist, written once for the module's own decks."""
+    path = tmp_path_factory.mktemp("view") / "biasgen.spice"
+    path.write_text(netlist.block_subckt(biasgen_result.topology, biasgen_result.devices, None, "test", None,
+                                         biasgen_result.design.resistors))
+    return path
+
+
 def analysis(result, corner):
     return next(entry for entry in result.analyses if entry["corner"] == corner)
 
@@ -55,11 +64,8 @@ def test_the_resistor_matches_ngspice_at_its_res_level(resistors, corner):
 
 @pytest.mark.xfail(strict=True, reason="at K = 8 the diode M1 runs in moderate inversion (gm/ID 19.8 against the "
                                       "table's 31.5 at tt), so the simulated drop across R1 is 13% over n UT ln(K)")
-def test_the_ptat_current_matches_n_ut_ln_k_over_r_at_tt(biasgen_result, tmp_path):
+def test_the_ptat_current_matches_n_ut_ln_k_over_r_at_tt(biasgen_result, view, tmp_path):
     # the hand figure takes n from the table's highest gm/ID, UT at 27 C, K from the unit counts and R from the kit
-    view = tmp_path / "biasgen.spice"
-    view.write_text(netlist.block_subckt(biasgen_result.topology, biasgen_result.devices, None, "test", None,
-                                         biasgen_result.design.resistors))
     tt = bench.corner_by_name("tt")
     across = bench.run("tests/cases/biasgen_core.cir", tt, [view], tmp_path / "core", expect=("v_r1",))["v_r1"]
     sizes = biasgen_result.design.resistors["r1"]
@@ -77,12 +83,9 @@ STARTUP_ROLES = ("sense", "bleed", "inject")
 
 
 @pytest.fixture(scope="module")
-def offsets(biasgen_result, tmp_path_factory):
+def offsets(biasgen_result, view, tmp_path_factory):
     """IOUT in ngspice with each device's predicted gate sigma alone, at tt and ss_cold."""
     folder = tmp_path_factory.mktemp("offsets")
-    view = folder / "biasgen.spice"
-    view.write_text(netlist.block_subckt(biasgen_result.topology, biasgen_result.devices, None, "test", None,
-                                         biasgen_result.design.resistors))
 
     def run(corner):
         devices = analysis(biasgen_result, corner)["mismatch"]["devices"]
@@ -125,11 +128,8 @@ def test_the_predicted_sigma_matches_the_200_sample_runs(biasgen_result, corner)
 
 
 # SUPPLY STEP AND RESISTOR LEVELS
-def test_the_outputs_share_of_the_supply_step_matches_ngspice_with_its_drain_held(biasgen_result, tmp_path):
+def test_the_outputs_share_of_the_supply_step_matches_ngspice_with_its_drain_held(biasgen_result, view, tmp_path):
     # ngspice holds the output a fixed 0.54 V above VSS, so that MO's VDS stays as it is at 1.14 V
-    view = tmp_path / "biasgen.spice"
-    view.write_text(netlist.block_subckt(biasgen_result.topology, biasgen_result.devices, None, "test", None,
-                                         biasgen_result.design.resistors))
     tt = bench.corner_by_name("tt")
     level = biasgen.SUPPLIES[0] - biasgen_result.design.output_drop
     jobs = [(deck, params, supply) for deck, params in (("benches/biasgen_dc.cir", {}),
@@ -152,12 +152,9 @@ def test_the_outputs_share_of_the_supply_step_matches_ngspice_with_its_drain_hel
 
 
 @pytest.mark.parametrize("level", ["low", "high"])
-def test_iout_at_the_other_res_levels_matches_ngspice_at_tt(biasgen_result, tmp_path, level):
+def test_iout_at_the_other_res_levels_matches_ngspice_at_tt(biasgen_result, view, tmp_path, level):
     tt = bench.corner_by_name("tt")
     moved = dataclasses.replace(tt, res=level, cap=level)
-    view = tmp_path / "biasgen.spice"
-    view.write_text(netlist.block_subckt(biasgen_result.topology, biasgen_result.devices, None, "test", None,
-                                         biasgen_result.design.resistors))
     simulated = bench.run("benches/biasgen_dc.cir", moved, [view], tmp_path / level, expect=("iref_ua",))["iref_ua"]
     tables = cdu.load_tables([tt], "build/gmid")
     predicted = biasgen.resistor_levels(biasgen_result, tables, tt)

@@ -16,6 +16,7 @@ from hunt.kit import HuntError
 from hunt.sizer import cdu
 from hunt.sizer.cdu import Check, Result
 from hunt.sizer.circuit import Circuit
+from hunt.sizer.window import SIGMAS
 
 PROBED = {}                                      # no loop of the generator is broken for a bench
 CORE = ("M1", "M2")                              # the pair, the second one K times wider and over the resistor
@@ -23,7 +24,6 @@ DEAD = {"ng": "vss", "pg": "vdd"}                # the zero-current state: the n
 TNOM = 27.0                                      # C; ngspice ignores the kit's tref = 30 on its resistor models
 BOLTZMANN_Q = 8.617333e-5                        # V per kelvin
 OFFSET_STEP = 1e-3                               # V, the gate offset of the sensitivities' difference
-SIGMAS = 3.0
 RESISTOR_MODEL = "rndiff"                        # the kit's model behind res_generic_nd
 
 
