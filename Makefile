@@ -11,7 +11,9 @@ SIZER_SOURCES := $(wildcard hunt/sizer/*.py) hunt/netlist.py hunt/cli.py hunt/ki
 SIZE := build/size/biasgen.json build/size/buffer.json build/size/cdu.json
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sample_pair.spice build/netlist/cdu.spice \
+SAMPLE_BLOCKS := sample_block
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sample_pair.spice $(SAMPLE_BLOCKS:%=build/netlist/%.spice) \
+  build/netlist/cdu.spice \
   build/netlist/buffer.spice build/netlist/biasgen.spice
 SAMPLES := build/gds/samples/.written
 
@@ -36,10 +38,11 @@ $(TABLES): $(TABLE_SOURCES) $(VENV)/.installed
 
 tables: $(TABLES)
 
-# figures of doc/gmid.md, committed; matplotlib is only needed here
-plots: $(TABLES)
+# figures of doc/gmid.md and pictures of the test-cell library's blocks, committed; matplotlib is only needed here
+plots: $(TABLES) $(SAMPLES)
 	$(VENV)/bin/pip install --quiet -e '.[test,plot]'
 	$(HUNT) plots -o doc/gmid
+	$(HUNT) picture $(SAMPLE_BLOCKS:%=build/gds/samples/%.gds) -o doc/layout
 
 # lookups against direct ngspice operating points, outside CI
 accuracy: $(TABLES)
@@ -84,6 +87,9 @@ build/netlist/%.spice: designs/cdu/%.toml $(VENV)/.installed $(SOURCES)
 
 build/netlist/%.spice: designs/samples/%.toml $(VENV)/.installed $(SOURCES)
 	$(HUNT) netlist $< -o $@
+
+# a block's netlist also follows the group descriptions of its arrays
+$(SAMPLE_BLOCKS:%=build/netlist/%.spice): $(wildcard designs/samples/*.toml)
 
 # the test-cell library, one GDS a cell
 $(SAMPLES): designs/samples/library.toml $(wildcard designs/samples/*.toml) $(VENV)/.installed $(SOURCES)

@@ -485,7 +485,7 @@ sizer, the tables, the compiler, the netlister and the bench runner. Each was
 applied to a copy, the tables were rebuilt where the mutation touched them,
 and the whole test suite was run. Six were caught. The two that passed, and a
 Monte Carlo run that showed the first one's area wrong in use too, are below,
-with the survivor of a later draw (R4).
+with the survivors of later draws (R4, R5).
 
 .. list-table::
    :header-rows: 1
@@ -550,3 +550,12 @@ with the survivor of a later draw (R4).
        figure just past and just inside its limit on both sides of zero.
        With the ``abs`` removed from any one check in a copy, at least one of
        them fails.
+   * - R5
+     - A later draw turned the test-cell library's refusal of two cells with
+       one name into a no-op, and every test and sign-off run still passed.
+       The second cell's GDS would overwrite the first.
+     - The refusal stands as it was.
+     - ``samples_twice.toml`` in ``tests/cases/`` names ``sample_ptap``
+       twice, and ``tests/test_samples.py`` refuses it with the other
+       library refusals. With the refusal made a no-op in a copy of the
+       package, that case fails and the other 19 tests of the file pass.

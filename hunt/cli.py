@@ -1,6 +1,7 @@
 """Command line of HUNT."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -23,7 +24,23 @@ def _area_line(name, figures):
             f"cell {figures.cell_um2:.1f} um2, {100 * figures.active_share:.1f}% active")
 
 
+def _is_block(path):
+    """A block description places parts; a group description lists devices. A garbled file is judged by its text,
+    so that its loader names what it is."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise HuntError(f"{path}: cannot read the group or block description ({error.strerror})") from None
+    return re.search(r"^\s*\[\[\s*part\b", text, re.MULTILINE) is not None
+
+
 def layout(arguments):
+    if _is_block(arguments.group):
+        from hunt.compiler import block as blocks
+        block = blocks.load(arguments.group)
+        path = blocks.write(block, Path(arguments.output))
+        print(f"{path}: {block.name}, {len(block.parts)} parts, {len(block.nets)} nets")
+        return
     group = groups.load(arguments.group)
     array = tiler.build(group)
     tiler.write(array, Path(arguments.output))
@@ -34,6 +51,12 @@ def layout(arguments):
 def make_netlist(arguments):
     if not arguments.group.endswith(".toml"):
         return block_netlist(arguments)
+    if _is_block(arguments.group):
+        from hunt.compiler import block as blocks
+        block = blocks.load(arguments.group)
+        _write(arguments.output, netlist.block_file_subckt(block, f"{GENERATOR} {arguments.group}"))
+        print(f"{arguments.output}: {block.name}")
+        return
     group = groups.load(arguments.group)
     text = netlist.array_subckt(group, f"{GENERATOR} {arguments.group}")
     _write(arguments.output, text)
@@ -99,6 +122,20 @@ def area(arguments):
 def make_samples(arguments):
     for path in samples.write_library(arguments.library, Path(arguments.output)):
         print(path)
+
+
+def pictures(arguments):
+    from hunt.compiler import picture
+    names = {}
+    for path in arguments.gds:
+        layout, top = picture.top_cell(path)   # the cell dies with its layout, so both are held
+        name = top.name
+        if name in names:
+            raise HuntError(f"{names[name]} and {path} both hold the cell {name}, so one picture would overwrite the other")
+        names[name] = path
+    for name, path in names.items():
+        png, width, height = picture.draw(path, Path(arguments.output) / f"{name}.png")
+        print(f"{png}: {width:.3f} x {height:.3f} um")
 
 
 def tables(arguments):
@@ -177,6 +214,10 @@ def main(argv=None):
     command.add_argument("library", help="library description (TOML)")
     command.add_argument("-o", "--output", required=True, help="folder for the GDS files")
     command.set_defaults(action=make_samples)
+    command = commands.add_parser("picture", help="draw the top cell of each GDS into FOLDER/CELL.png in the kit's layer colours")
+    command.add_argument("gds", nargs="+")
+    command.add_argument("-o", "--output", required=True, help="folder for the PNG files")
+    command.set_defaults(action=pictures)
     command = commands.add_parser("tables", help="sweep the gm/ID tables and fit the mismatch, every corner of the limits files")
     command.add_argument("-o", "--output", default="build/gmid")
     command.add_argument("--limits", nargs="*", help="limits files whose corners are swept (default: signoff/*.limits.toml)")

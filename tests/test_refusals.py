@@ -12,7 +12,7 @@ REFUSALS = [
     ("refuse_nokit.toml", "unknown kit 'nokit'"),
     ("refuse_garbled.toml", "garbled group description"),
     ("refuse_pattern_count.toml", "unit counts do not add up"),
-    ("no_such_group.toml", "cannot read the group description"),
+    ("no_such_group.toml", "cannot read the group or block description"),
 ]
 
 

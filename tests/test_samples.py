@@ -18,6 +18,15 @@ REFUSALS = [
     ("samples_narrow_w.toml", "W = 0.41 um per finger is below the kit's 0.42 um"),
     ("samples_short_l.toml", "L = 0.34 um is below the 0.35 um"),
     ("samples_off_grid.toml", "W of 0.422 um is off the 5 nm grid"),
+    ("samples_twice.toml", "two cells are named 'sample_ptap'"),
+    ("samples_resistor_narrow_w.toml", "W = 0.415 um is below the kit's 0.42 um for sky130_fd_pr__res_generic_nd"),
+    ("samples_resistor_off_grid_w.toml", "W of 0.422 um is off the 5 nm grid"),
+    ("samples_resistor_off_grid_l.toml", "L of 2.102 um is off the 5 nm grid"),
+    ("samples_resistor_no_segment.toml", "segments = 0: a resistor needs at least one segment"),
+    ("samples_resistor_split_off_grid.toml", "L = 8.405 um does not split into 2 segments"),
+    ("samples_resistor_short_segment.toml", "is 2.095 um a segment, below the kit's 2.1 um"),
+    ("samples_resistor_garbled.toml", "'segments' must be int, not 'four'"),
+    ("samples_resistor_no_segments_key.toml", "cell sample_rnd_w0p42_l2p1 has no 'segments'"),
 ]
 
 
@@ -26,7 +35,7 @@ def top_cells(path):
 
 
 def test_library_writes_every_listed_cell(tmp_path):
-    listed = [cell["name"] for cell in tomllib.loads(LIBRARY.read_text())["cell"]] + ["sample_pair"]
+    listed = [cell["name"] for cell in tomllib.loads(LIBRARY.read_text())["cell"]] + ["sample_pair", "sample_block"]
     written = samples.write_library(LIBRARY, tmp_path)
     assert [path.stem for path in written] == listed
     for path in written:

@@ -3,6 +3,7 @@ import pytest
 
 from hunt.compiler import group as groups
 from hunt.compiler import rules, tiler
+from layout_shapes import covered, touches
 
 TOLERANCE_UM = 0.005
 
@@ -125,3 +126,28 @@ def test_pfet_array_ties_its_substrate_outside_the_well():
 
 def test_nfet_array_has_no_outer_ring():
     assert tiler.plan(describe([2, 2], 1)).substrate_box is None
+
+
+# EXITS TO A BLOCK'S ROUTER
+
+EXIT_GROUPS = [("nfet_01v8_lvt", "VSS"), ("pfet_01v8_lvt", "VDD")]
+
+
+@pytest.mark.parametrize("device, ring", EXIT_GROUPS)
+@pytest.mark.parametrize("side", ["top", "bottom"])
+def test_array_exits_meet_the_part_contract(device, ring, side):
+    group = describe([2, 2], 2, device=device, ring=ring)
+    part = tiler.part(group, side)
+    assert sorted({item.port for item in part.exits}) == sorted(group.ports)
+    assert not part.cell.labels
+    landing = {"met1": (rules.MET1, rules.VIA_1A // 2 + rules.VIA_4A),
+               "met3": (rules.MET3, rules.VIA2_1A // 2 + rules.MET3_4)}
+    for item in part.exits:
+        assert item.side == side
+        layer, reach = landing[item.layer]
+        assert covered(part.cell, layer, (item.x - reach, item.y - reach, item.x + reach, item.y + reach)), item
+        edge = part.box[3] if side == "top" else part.box[1]
+        low, high = sorted((item.y, edge))
+        assert not touches(part.cell, rules.MET2, (item.x - 300, low, item.x + 300, high)), item
+    xs = sorted(item.x for item in part.exits)
+    assert min(b - a for a, b in zip(xs, xs[1:])) >= 760

@@ -20,7 +20,8 @@ class GateArea:
         return self.active_um2 / self.cell_um2
 
 
-def _read(path):
+def read_top(path, purpose="an array"):
+    """The layout of a GDS file and its one top cell; purpose names what needs exactly one."""
     path = Path(path)
     if not path.is_file():
         raise HuntError(f"{path}: no such GDS file")
@@ -31,7 +32,8 @@ def _read(path):
         raise HuntError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
     tops = layout.top_cells()
     if len(tops) != 1:
-        raise HuntError(f"{path}: {len(tops)} top cells, an array has exactly one")
+        names = ", ".join(cell.name for cell in tops)
+        raise HuntError(f"{path}: {len(tops)} top cells{f' ({names})' if names else ''}, {purpose} needs exactly one")
     return layout, tops[0]
 
 
@@ -40,7 +42,7 @@ def gate_area(path):
 
     Every diffusion strip of an array is one row, with a dummy finger at each end.
     """
-    layout, top = _read(path)
+    layout, top = read_top(path)
     scale = layout.dbu ** 2
     diff = db.Region(top.begin_shapes_rec(layout.layer(*r.DIFF))).merged()
     gates = db.Region(top.begin_shapes_rec(layout.layer(*r.POLY))) & diff

@@ -9,6 +9,7 @@ GRID = 5
 # LAYERS (GDS layer, datatype)
 NWELL = (64, 20)
 DIFF = (65, 20)
+DIFFRES = (65, 13)        # diffusion resistor marker
 TAP = (65, 44)
 POLY = (66, 20)
 LICON = (66, 44)
@@ -39,6 +40,10 @@ DIFFTAP_8 = 180          # n-well enclosure of p-diffusion
 DIFFTAP_9 = 340          # n-diffusion spacing to n-well
 DIFFTAP_10 = 180         # n-well enclosure of n-tap
 DIFFTAP_11 = 130         # p-tap spacing to n-well
+
+# N-DIFFUSION RESISTOR, sky130_fd_pr__res_generic_nd
+RES_ND_W = 420           # body width, wmin of the kit's device generator (sky130A.tcl)
+RES_ND_L = 2100          # body length, lmin of the same generator
 
 # WELLS
 NWELL_1 = 840            # width

@@ -8,8 +8,10 @@ import gdstk
 
 from hunt import reading
 from hunt.kit import HuntError, check_kit, check_size, device_type
+from hunt.compiler import block as blocks
 from hunt.compiler import group as groups
 from hunt.compiler import primitives as p
+from hunt.compiler import resistor as resistors
 from hunt.compiler import rules as r
 from hunt.compiler import tiler
 
@@ -19,8 +21,9 @@ KINDS = {
     "tap": {"doping", "length"},
     "ring": {"doping", "inner"},
     "vias": set(),
+    "resistor": {"w", "l", "segments"},
 }
-LIBRARY_KEYS = {"kit", "groups", "cell"}
+LIBRARY_KEYS = {"kit", "groups", "blocks", "cell"}
 VIA_TOPS = {"met1": (r.MET1_LABEL, r.MET1_PIN), "met2": (r.MET2_LABEL, r.MET2_PIN),
             "met3": (r.MET3_LABEL, r.MET3_PIN)}
 
@@ -41,6 +44,7 @@ class Sample:
     length: int = 0          # nm
     doping: str = ""
     inner: tuple = ()        # nm
+    resistor: object = None  # a checked resistor
 
 
 # READING AND CHECKS
@@ -75,10 +79,13 @@ def parse(data, folder):
     if twice:
         raise HuntError(f"two cells are named '{twice[0]}'")
 
-    listed = data.get("groups", [])
-    if not isinstance(listed, list) or not all(isinstance(item, str) for item in listed):
-        raise HuntError("'groups' must be a list of group description files")
-    return samples, [folder / item for item in listed]
+    files = {}
+    for key, what in (("groups", "group"), ("blocks", "block")):
+        listed = data.get(key, [])
+        if not isinstance(listed, list) or not all(isinstance(item, str) for item in listed):
+            raise HuntError(f"'{key}' must be a list of {what} description files")
+        files[key] = [folder / item for item in listed]
+    return samples, files["groups"], files["blocks"]
 
 
 def parse_cell(entry, number):
@@ -126,6 +133,13 @@ def _parse_kind(entry, name, where):
         sides = tuple(_at_least(float(side), "inner side", RING_HOLE, "that keeps the ring's implant "
                                 "apart across the hole (nsd.2, psd.2)") for side in inner)
         return Sample(name, kind, doping=doping, inner=sides)
+
+    if kind == "resistor":
+        width_um = reading.take(entry, "w", float, where)
+        length_um = reading.take(entry, "l", float, where)
+        segments = reading.take(entry, "segments", int, where)
+        checked = resistors.check(name, width_um, length_um, segments)
+        return Sample(name, kind, resistor=checked)
 
     return Sample(name, kind)
 
@@ -223,23 +237,31 @@ def draw_vias(sample):
     return cell
 
 
-DRAW = {"finger": draw_finger, "tap": draw_tap, "ring": draw_ring, "vias": draw_vias}
+def draw_resistor(sample):
+    return resistors.build(sample.resistor, labels=True).cell
+
+
+DRAW = {"finger": draw_finger, "tap": draw_tap, "ring": draw_ring, "vias": draw_vias, "resistor": draw_resistor}
 
 
 # WRITING
 
 def write_library(library_path, folder):
     """Write one GDS a cell of the library, and one a listed group; returns the paths written."""
-    samples, group_paths = load(library_path)
+    samples, group_paths, block_paths = load(library_path)
     cells = [DRAW[sample.kind](sample) for sample in samples]
     arrays = []
     for group_path in group_paths:
         group = groups.load(group_path)
         arrays.append((group.name, tiler.build(group)))
+    routed = []
+    for block_path in block_paths:
+        block = blocks.load(block_path)
+        routed.append((block.name, block, blocks.build(block)))
     taken = {sample.name for sample in samples}
-    for name, _ in arrays:
+    for name in [name for name, _ in arrays] + [name for name, _, _ in routed]:
         if name in taken:
-            raise HuntError(f"{library_path}: the group {name} has the name of another cell of the library")
+            raise HuntError(f"{library_path}: the group or block {name} has the name of another cell of the library")
         taken.add(name)
 
     folder = Path(folder)
@@ -254,5 +276,11 @@ def write_library(library_path, folder):
     for name, array in arrays:
         path = folder / f"{name}.gds"
         tiler.write(array, path)
+        written.append(path)
+    for name, block, (cell, below) in routed:
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell, *below)
+        path = folder / f"{name}.gds"
+        library.write_gds(str(path))
         written.append(path)
     return written

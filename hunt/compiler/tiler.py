@@ -6,6 +6,8 @@ import gdstk
 
 from hunt.compiler import primitives as p
 from hunt.compiler import rules as r
+from hunt.compiler.part import Exit, Part
+from hunt.kit import HuntError
 
 # VERTICAL PLAN OF A ROW, nm
 TAP_TO_DIFF = 550            # tap strip to the row's diffusion
@@ -24,6 +26,11 @@ RING_GAP = 600               # ring's inner edge to the diffusion on the right
 
 # A pfet array's n-well to the p-tap ring around it
 SUBSTRATE_GAP = r.DIFFTAP_11
+
+# EXITS TO A BLOCK'S ROUTER, nm
+EXIT_INSET = 400             # a trunk's via landing inside the array's outer edge
+RING_EXIT_INSET = 1000       # the bulk ring's exit left of the ring's right column
+SUBSTRATE_EXIT_STEP = 1200   # a pfet array's substrate exit left of its bulk ring's exit
 
 
 @dataclass(frozen=True)
@@ -257,7 +264,7 @@ def _draw_row(cell, plan, row):
         p.rect(cell, r.MET2, CHANNEL_MARGIN // 2, track.y - TRACK_WIDTH // 2, end, track.y + TRACK_WIDTH // 2)
 
 
-def _draw_rings(cell, plan):
+def _draw_rings(cell, plan, labels=True):
     group = plan.group
     doping = p.bulk_tap(group.device_type.polarity)
     inner_x0, inner_x1 = plan.inner_x
@@ -267,8 +274,9 @@ def _draw_rings(cell, plan):
     p.tap(cell, doping, inner_x1, p.TAP_WIDTH, inner_x1 + p.TAP_WIDTH, plan.top)
     box = plan.ring_box
     x_label = (box[0] + box[2]) // 2
-    p.label(cell, r.MET1_LABEL, r.MET1_PIN, group.ring, x_label, p.TAP_WIDTH // 2,
-            (x_label - p.TAP_WIDTH // 2, 0, x_label + p.TAP_WIDTH // 2, p.TAP_WIDTH))
+    if labels:
+        p.label(cell, r.MET1_LABEL, r.MET1_PIN, group.ring, x_label, p.TAP_WIDTH // 2,
+                (x_label - p.TAP_WIDTH // 2, 0, x_label + p.TAP_WIDTH // 2, p.TAP_WIDTH))
     if plan.substrate_box is None:
         return
 
@@ -277,34 +285,69 @@ def _draw_rings(cell, plan):
     outer = plan.substrate_box
     p.guard_ring(cell, "p", outer[0] + p.TAP_WIDTH, outer[1] + p.TAP_WIDTH,
                  outer[2] - p.TAP_WIDTH, outer[3] - p.TAP_WIDTH)
-    y_label = outer[1] + p.TAP_WIDTH // 2
-    p.label(cell, r.MET1_LABEL, r.MET1_PIN, group.substrate, x_label, y_label,
-            (x_label - p.TAP_WIDTH // 2, outer[1], x_label + p.TAP_WIDTH // 2, outer[1] + p.TAP_WIDTH))
+    if labels:
+        y_label = outer[1] + p.TAP_WIDTH // 2
+        p.label(cell, r.MET1_LABEL, r.MET1_PIN, group.substrate, x_label, y_label,
+                (x_label - p.TAP_WIDTH // 2, outer[1], x_label + p.TAP_WIDTH // 2, outer[1] + p.TAP_WIDTH))
 
 
-def _draw_trunks(cell, plan):
-    """met3 trunks with a via2 on every track of their net, labelled as ports."""
+def outer_box(plan):
+    return plan.substrate_box or plan.ring_box
+
+
+def exit_y(plan, side):
+    """Height of the trunks' via landings on the array's side toward a block's channel."""
+    box = outer_box(plan)
+    return box[3] - EXIT_INSET if side == "top" else box[1] + EXIT_INSET
+
+
+def _draw_trunks(cell, plan, side=None, labels=True):
+    """met3 trunks with a via2 on every track of their net, labelled as ports.
+
+    With a side, every trunk runs on to its via landing near that edge of the array."""
+    reach = r.VIA2_1A // 2 + r.MET3_4 + r.GRID
     for trunk in plan.trunks:
         ys = sorted({track.y for row in plan.rows for track in row.tracks if track.net == trunk.net})
         if not ys:
             continue
-        reach = r.VIA2_1A // 2 + r.MET3_4 + r.GRID
         y_low = ys[0] - reach
         y_high = max(ys[-1] + reach, y_low + r.MET3_6 // TRUNK_WIDTH + r.GRID)
+        if side == "top":
+            y_high = max(y_high, exit_y(plan, side) + reach)
+        elif side == "bottom":
+            y_low = min(y_low, exit_y(plan, side) - reach)
         box = (trunk.x - TRUNK_WIDTH // 2, y_low, trunk.x + TRUNK_WIDTH // 2, y_high)
         p.rect(cell, r.MET3, *box)
         for y in ys:
             p.via2(cell, trunk.x, y)
-        p.label(cell, r.MET3_LABEL, r.MET3_PIN, trunk.net, trunk.x, y_high - TRUNK_WIDTH // 2,
-                (box[0], y_high - TRUNK_WIDTH, box[2], y_high))
+        if labels:
+            p.label(cell, r.MET3_LABEL, r.MET3_PIN, trunk.net, trunk.x, y_high - TRUNK_WIDTH // 2,
+                    (box[0], y_high - TRUNK_WIDTH, box[2], y_high))
 
 
-def draw(plan):
+def exits(plan, side):
+    """Where a block's router meets the array: each trunk's end, and the middle of each ring's tap on side."""
+    group = plan.group
+    found = [Exit(trunk.net, trunk.x, exit_y(plan, side), "met3", side) for trunk in plan.trunks]
+    ring_x = plan.inner_x[1] - RING_EXIT_INSET
+    ring_y = plan.top + p.TAP_WIDTH // 2 if side == "top" else p.TAP_WIDTH // 2
+    found.append(Exit(group.ring, ring_x, ring_y, "met1", side))
+    if plan.substrate_box is not None:
+        box = plan.substrate_box
+        y = box[3] - p.TAP_WIDTH // 2 if side == "top" else box[1] + p.TAP_WIDTH // 2
+        found.append(Exit(group.substrate, ring_x - SUBSTRATE_EXIT_STEP, y, "met1", side))
+    lowest = CHANNEL_MARGIN + TRUNK_WIDTH // 2 + (len(plan.trunks) - 1) * TRUNK_PITCH + TRUNK_PITCH
+    if min(item.x for item in found[len(plan.trunks):]) < lowest:
+        raise HuntError(f"array {group.name} is too narrow for its ring exits right of its trunks")
+    return tuple(found)
+
+
+def draw(plan, side=None, labels=True):
     cell = gdstk.Cell(plan.group.name)
     for row in plan.rows:
         _draw_row(cell, plan, row)
-    _draw_rings(cell, plan)
-    _draw_trunks(cell, plan)
+    _draw_rings(cell, plan, labels)
+    _draw_trunks(cell, plan, side, labels)
     return cell
 
 
@@ -312,6 +355,13 @@ def build(group):
     """Plan and draw the array of a checked group; returns an Array and writes nothing."""
     layout_plan = plan(group)
     return Array(cell=draw(layout_plan), plan=layout_plan)
+
+
+def part(group, side):
+    """The array of a checked group as a part of a block: no labels, trunks run out to side."""
+    layout_plan = plan(group)
+    cell = draw(layout_plan, side, labels=False)
+    return Part(cell=cell, box=outer_box(layout_plan), ports=group.ports, exits=exits(layout_plan, side))
 
 
 def write(array, path):

@@ -1,0 +1,4 @@
+kit = "sky130A"
+name = "block_garbled"
+[[part]
+name = "pair"
