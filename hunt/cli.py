@@ -38,7 +38,7 @@ def layout(arguments):
     if _is_block(arguments.group):
         from hunt.compiler import block as blocks
         block = blocks.load(arguments.group)
-        path = blocks.write(block, Path(arguments.output))
+        path = blocks.write(blocks.build(block), Path(arguments.output))
         print(f"{path}: {block.name}, {len(block.parts)} parts, {len(block.nets)} nets")
         return
     group = groups.load(arguments.group)

@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 from hunt.compiler.rules import GRID
-from hunt.kit import HuntError
+from hunt.kit import HuntError, check_kit
 
 
 def read(path, what):
@@ -36,3 +36,11 @@ def to_nm(value_um, what):
     if abs(nm / GRID - round(nm / GRID)) > 1e-6:
         raise HuntError(f"{what} of {value_um} um is off the {GRID} nm grid")
     return int(round(nm))
+
+
+def check_header(data, known, what):
+    """Refuse a key the description does not know and a kit other than the project's."""
+    unknown = sorted(set(data) - known)
+    if unknown:
+        raise HuntError(f"unknown key '{unknown[0]}' in the {what} description")
+    check_kit(take(data, "kit", str, what))

@@ -52,7 +52,7 @@ def test_a_given_track_is_kept_and_the_rest_take_the_lowest_free_in_the_order_of
 
 
 def test_block_is_written_with_its_parts_below_one_top_cell(cases, tmp_path):
-    path = blocks.write(blocks.load(cases / "block_base.toml"), tmp_path / "block_base.gds")
+    path = blocks.write(blocks.build(blocks.load(cases / "block_base.toml")), tmp_path / "block_base.gds")
     library = gdstk.read_gds(str(path))
     assert [cell.name for cell in library.top_level()] == ["block_base"]
     assert sorted(cell.name for cell in library.cells) == ["block_base", "block_base_load", "pair"]

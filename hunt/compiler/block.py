@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 from hunt import reading
-from hunt.kit import HuntError, check_kit
+from hunt.kit import HuntError
 from hunt.compiler import group as groups
 from hunt.compiler import primitives as p
 from hunt.compiler import resistor as resistors
@@ -91,10 +91,7 @@ def _name(value, what):
 
 
 def parse(data, path):
-    unknown = sorted(set(data) - BLOCK_KEYS)
-    if unknown:
-        raise HuntError(f"unknown key '{unknown[0]}' in the block description")
-    check_kit(reading.take(data, "kit", str, "block"))
+    reading.check_header(data, BLOCK_KEYS, "block")
     name = _name(reading.take(data, "name", str, "block"), "block name")
 
     tracks = reading.take(data, "tracks", int, "block")
@@ -537,12 +534,11 @@ def draw(plan):
 
 def build(block):
     """Plan, route and draw a checked block; returns its top cell and every cell under it, and writes nothing."""
-    cell, below = draw(plan(block))
-    return cell, below
+    return draw(plan(block))
 
 
-def write(block, path):
-    cell, below = build(block)
+def write(built, path):
+    cell, below = built
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell, *below)
     path = Path(path)

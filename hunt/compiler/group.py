@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 
 from hunt import reading
-from hunt.kit import HuntError, check_kit, check_size, device_type
+from hunt.kit import HuntError, check_size, device_type
 
 NET_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 PATTERNS = ("common-centroid", "interdigitated")
@@ -60,11 +60,7 @@ def _take(data, key, kind, where="group"):
 def parse(data):
     known = {"kit", "name", "device", "finger_w", "l", "fingers", "rows", "pattern", "ring", "substrate", "ports",
              "devices"}
-    unknown = sorted(set(data) - known)
-    if unknown:
-        raise HuntError(f"unknown key '{unknown[0]}' in the group description")
-
-    check_kit(_take(data, "kit", str))
+    reading.check_header(data, known, "group")
     name = _take(data, "name", str)
     if not NET_NAME.match(name):
         raise HuntError(f"group name '{name}' is not a plain identifier")

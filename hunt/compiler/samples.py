@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 from hunt import reading
-from hunt.kit import HuntError, check_kit, check_size, device_type
+from hunt.kit import HuntError, check_size, device_type
 from hunt.compiler import block as blocks
 from hunt.compiler import group as groups
 from hunt.compiler import primitives as p
@@ -67,10 +67,7 @@ def _at_least(value_um, what, least, reason):
 
 
 def parse(data, folder):
-    unknown = sorted(set(data) - LIBRARY_KEYS)
-    if unknown:
-        raise HuntError(f"unknown key '{unknown[0]}' in the library description")
-    check_kit(reading.take(data, "kit", str, "library"))
+    reading.check_header(data, LIBRARY_KEYS, "library")
 
     entries = reading.take(data, "cell", list, "library")
     samples = [parse_cell(entry, number) for number, entry in enumerate(entries)]
@@ -257,9 +254,9 @@ def write_library(library_path, folder):
     routed = []
     for block_path in block_paths:
         block = blocks.load(block_path)
-        routed.append((block.name, block, blocks.build(block)))
+        routed.append((block.name, blocks.build(block)))
     taken = {sample.name for sample in samples}
-    for name in [name for name, _ in arrays] + [name for name, _, _ in routed]:
+    for name in [name for name, _ in arrays + routed]:
         if name in taken:
             raise HuntError(f"{library_path}: the group or block {name} has the name of another cell of the library")
         taken.add(name)
@@ -277,10 +274,6 @@ def write_library(library_path, folder):
         path = folder / f"{name}.gds"
         tiler.write(array, path)
         written.append(path)
-    for name, block, (cell, below) in routed:
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(cell, *below)
-        path = folder / f"{name}.gds"
-        library.write_gds(str(path))
-        written.append(path)
+    for name, built in routed:
+        written.append(blocks.write(built, folder / f"{name}.gds"))
     return written

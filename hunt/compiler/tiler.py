@@ -7,7 +7,6 @@ import gdstk
 from hunt.compiler import primitives as p
 from hunt.compiler import rules as r
 from hunt.compiler.part import Exit, Part
-from hunt.kit import HuntError
 
 # VERTICAL PLAN OF A ROW, nm
 TAP_TO_DIFF = 550            # tap strip to the row's diffusion
@@ -336,9 +335,6 @@ def exits(plan, side):
         box = plan.substrate_box
         y = box[3] - p.TAP_WIDTH // 2 if side == "top" else box[1] + p.TAP_WIDTH // 2
         found.append(Exit(group.substrate, ring_x - SUBSTRATE_EXIT_STEP, y, "met1", side))
-    lowest = CHANNEL_MARGIN + TRUNK_WIDTH // 2 + (len(plan.trunks) - 1) * TRUNK_PITCH + TRUNK_PITCH
-    if min(item.x for item in found[len(plan.trunks):]) < lowest:
-        raise HuntError(f"array {group.name} is too narrow for its ring exits right of its trunks")
     return tuple(found)
 
 
