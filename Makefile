@@ -10,7 +10,8 @@ TABLES := build/gmid/manifest.json
 SIZER_SOURCES := $(wildcard hunt/sizer/*.py) hunt/netlist.py hunt/cli.py hunt/kit.py hunt/gmid/table.py hunt/gmid/mismatch.py
 SIZE := build/size/biasgen.json build/size/buffer.json build/size/cdu.json
 
-GDS := $(CELLS:%=build/gds/%.gds)
+BLOCKS := biasgen
+GDS := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SAMPLE_BLOCKS := sample_block
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sample_pair.spice $(SAMPLE_BLOCKS:%=build/netlist/%.spice) \
   build/netlist/cdu.spice \
@@ -18,7 +19,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sample_pair.spice $(S
 SAMPLES := build/gds/samples/.written
 
 .PHONY: all venv tables plots accuracy bench size views netlists lock test signoff samples-signoff clean cdu-op cdu-study \
-  biasgen-montecarlo biasgen-study
+  biasgen-montecarlo biasgen-study biasgen-compare
 
 .DELETE_ON_ERROR:
 
@@ -39,10 +40,10 @@ $(TABLES): $(TABLE_SOURCES) $(VENV)/.installed
 tables: $(TABLES)
 
 # figures of doc/gmid.md and pictures of the test-cell library's blocks, committed; matplotlib is only needed here
-plots: $(TABLES) $(SAMPLES)
+plots: $(TABLES) $(SAMPLES) $(BLOCKS:%=build/gds/%.gds)
 	$(VENV)/bin/pip install --quiet -e '.[test,plot]'
 	$(HUNT) plots -o doc/gmid
-	$(HUNT) picture $(SAMPLE_BLOCKS:%=build/gds/samples/%.gds) -o doc/layout
+	$(HUNT) picture $(SAMPLE_BLOCKS:%=build/gds/samples/%.gds) $(BLOCKS:%=build/gds/%.gds) -o doc/layout
 
 # lookups against direct ngspice operating points, outside CI
 accuracy: $(TABLES)
@@ -81,6 +82,10 @@ build/probe/%.spice: build/size/%.json
 
 build/gds/%.gds: designs/cdu/%.toml $(VENV)/.installed $(SOURCES)
 	$(HUNT) layout $< -o $@
+
+# a sized block, from its placement file and its size file
+build/gds/biasgen.gds: designs/biasgen/layout.toml build/size/biasgen.json $(VENV)/.installed $(SOURCES)
+	$(HUNT) layout biasgen -o $@
 
 build/netlist/%.spice: designs/cdu/%.toml $(VENV)/.installed $(SOURCES)
 	$(HUNT) netlist $< -o $@
@@ -133,6 +138,14 @@ cdu-study: $(VENV)/.installed
 # the tests read the committed results and refuse them once the netlist changes
 biasgen-montecarlo: $(VENV)/.installed
 	$(HUNT) montecarlo biasgen -o tests/cases/biasgen_montecarlo.txt
+
+# the generator's figures on the extracted netlist beside the schematic's, once signoff has run it, and IOUT at
+# tt on a second extraction with the resistance of wires and contacts
+biasgen-compare: $(VENV)/.installed
+	signoff sim signoff/biasgen.toml dc startup --schematic --samples 0
+	signoff extract signoff/biasgen_wires.toml biasgen
+	$(HUNT) wires biasgen
+	$(HUNT) compare biasgen --pending signoff/pending
 
 # the generator's spread by device group, supply step and resistor levels, outside CI
 biasgen-study: $(TABLES)

@@ -27,14 +27,15 @@ gm/ID tables, and the differencing unit as a sized schematic:
   ``tests/test_cdu_predictions.py``
 - the class-AB buffer, sized at every corner by ``hunt size buffer``
 - the bias generator, sized at every corner with its mismatch predicted by
-  ``hunt size biasgen`` and run on the schematic through
-  ``signoff/biasgen.toml``
+  ``hunt size biasgen``, laid out by ``hunt layout biasgen`` from its size
+  file, and signed off by ``signoff run signoff/biasgen.toml`` on the
+  extracted netlist (designs/biasgen/design.md)
 
 The unit misses some of its targets at some corners (the copies' saturation
 at ±25 uA at ss_hot, VREF and the replica source's saturation at fs_cold, and
 the loop's phase margin with 5 pF at the inputs); each stands in
 ``signoff/pending`` as a ``hunt:size:cdu`` row. No
-row of the locked limits has a bench yet, so the last column names the part
+row of the CDBA's locked limits has a bench yet, so the last column names the part
 and the row or test that will hold each finding once it exists. Row names are those of the
 locked limits for ``cdba``, ``biasgen`` and ``cdba_biased``.
 

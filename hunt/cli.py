@@ -11,6 +11,7 @@ from hunt.compiler import measure, samples, tiler
 from hunt import netlist
 
 GENERATOR = "hunt netlist"
+WIRES_DECK = "benches/biasgen_dc.cir"
 
 
 def _write(path, text):
@@ -34,12 +35,26 @@ def _is_block(path):
     return re.search(r"^\s*\[\[\s*part\b", text, re.MULTILINE) is not None
 
 
+def _block_layout_path(name):
+    path = Path("designs") / name / "layout.toml"
+    if not path.is_file():
+        raise HuntError(f"block '{name}' has no placement file {path}")
+    return path
+
+
 def layout(arguments):
-    if _is_block(arguments.group):
+    sized = not arguments.group.endswith(".toml")
+    if sized or _is_block(arguments.group):
         from hunt.compiler import block as blocks
-        block = blocks.load(arguments.group)
+        if sized:
+            source = _block_layout_path(arguments.group)
+            size = arguments.size or f"build/size/{arguments.group}.json"
+        else:
+            source, size = arguments.group, arguments.size
+        block = blocks.load(source, size=size)
         path = blocks.write(blocks.build(block), Path(arguments.output))
-        print(f"{path}: {block.name}, {len(block.parts)} parts, {len(block.nets)} nets")
+        units = sum(device.units for spec in block.parts if spec.kind != "resistor" for device in spec.value.devices)
+        print(f"{path}: {block.name}, {len(block.parts)} parts, {units} units, {len(block.nets)} nets")
         return
     group = groups.load(arguments.group)
     array = tiler.build(group)
@@ -189,6 +204,46 @@ def montecarlo(arguments):
     print(f"{arguments.output}: {arguments.samples} samples at each of {len(corners)} corners")
 
 
+def _generator_output(arguments, what):
+    """The output path of a run that knows the generator only, with any file of an earlier run removed, so that a
+    refused run leaves nothing behind."""
+    from hunt import compare as comparison
+    if arguments.block != comparison.BLOCK:
+        raise HuntError(f"{what} knows the block {comparison.BLOCK}, not '{arguments.block}'")
+    output = Path(arguments.output)
+    output.unlink(missing_ok=True)
+    return output
+
+
+def compare(arguments):
+    from hunt import compare as comparison
+    output = _generator_output(arguments, "the comparison")
+    result = comparison.compare(arguments.report, arguments.extracted, arguments.schematic, arguments.wires)
+    pending = comparison.read_pending(arguments.pending)
+    text = comparison.markdown(result)
+    _write(output, text)
+    print(text, end="")
+    comparison.judge(result, pending, arguments.pending)
+    missed = [limit for limit in result.limits if not limit.met]
+    print(f"{output}: {'every miss stands in ' + arguments.pending if missed else 'every limit met'}")
+
+
+def wires(arguments):
+    """The dc bench at one corner on a netlist extracted with wire and contact resistance, in the values file's form."""
+    from hunt import bench, compare as comparison
+    output = _generator_output(arguments, "the wire-resistance run")
+    netlist = Path(arguments.netlist)
+    if not netlist.is_file():
+        raise HuntError(f"no netlist {netlist}: 'signoff extract signoff/biasgen_wires.toml biasgen' writes it")
+    corner = bench.corner_by_name(comparison.IOUT_CORNER)
+    figures = bench.run(WIRES_DECK, corner, [netlist], arguments.folder, expect=("iref_ua", "idd_ua"))
+    rows = [comparison.HEADER, ["iref", corner.name, f"{figures['iref_ua']:.6g}", "uA", "layout"],
+            ["supply_current", corner.name, f"{figures['idd_ua']:.6g}", "uA", "layout"]]
+    _write(output, "".join(",".join(row) + "\n" for row in rows))
+    print(f"{output}: IOUT {figures['iref_ua']:.4f} uA, supply {figures['idd_ua']:.3f} uA at {corner.name} "
+          f"on {netlist}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hunt", description="Sizing and layout of current-mode blocks on sky130A")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -196,8 +251,8 @@ def main(argv=None):
         command = commands.add_parser(name, help=f"write the {what} of a group description, or of a sized block")
         command.add_argument("group", help="group description (TOML), or a block name such as cdu")
         command.add_argument("-o", "--output", required=True)
+        command.add_argument("--size", help="size file of the block (default: build/size/BLOCK.json)")
         if name == "netlist":
-            command.add_argument("--size", help="size file of the block (default: build/size/BLOCK.json)")
             command.add_argument("--probe", action="store_true",
                                  help="break the block's loops for a loop-gain bench (the cdu's FVF loops, the buffer's W loop)")
         command.set_defaults(action=action)
@@ -249,6 +304,23 @@ def main(argv=None):
     command.add_argument("--corners", nargs="+", help="corners of the limits files (default: tt ss_cold sf_cold ff_hot)")
     command.add_argument("--netlist", default="netlists/biasgen.spice")
     command.set_defaults(action=montecarlo)
+    command = commands.add_parser("compare", help="a block's extracted figures against its schematic's, with their limits")
+    command.add_argument("block", help="block name; only biasgen")
+    command.add_argument("--report", default="build/signoff/biasgen/report.json", help="report of the extracted run")
+    command.add_argument("--extracted", default="build/signoff/biasgen/spec/values.csv")
+    command.add_argument("--schematic", default="build/signoff/biasgen.sim.dc+startup/spec/values.csv")
+    command.add_argument("--pending", default="signoff/pending", help="open-items list in which every miss must stand")
+    command.add_argument("--wires", default="build/compare/biasgen_wires.csv",
+                         help="IOUT at tt with wire and contact resistance, from 'hunt wires'")
+    command.add_argument("-o", "--output", default="build/compare/biasgen.md")
+    command.set_defaults(action=compare)
+    command = commands.add_parser("wires", help="the generator's dc bench at tt on its netlist extracted with wire "
+                                                "and contact resistance")
+    command.add_argument("block", help="block name; only biasgen")
+    command.add_argument("--netlist", default="build/extracted/biasgen.spice")
+    command.add_argument("--folder", default="build/compare/wires", help="run folder")
+    command.add_argument("-o", "--output", default="build/compare/biasgen_wires.csv")
+    command.set_defaults(action=wires)
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)

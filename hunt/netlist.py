@@ -18,12 +18,12 @@ def array_subckt(group, generator):
     for device in group.devices:
         for unit in range(1, device.units + 1):
             lines.append(f"X{device.name}_{unit} {device.drain} {device.gate} {device.source} {bulk} {model} {size}")
-    # a dummy shares its diffusion with the row's sources and its gate is on the ring
+    # a dummy's gate and both sides are on its neighbour's outer contact
     dummy_size = f"w={_um(group.finger_w)} l={_um(group.length)} nf=1"
-    source = group.source
-    for row in range(1, group.rows + 1):
-        for side in ("left", "right"):
-            lines.append(f"XDUMMY_{row}_{side} {source} {bulk} {source} {bulk} {model} {dummy_size}")
+    for row, devices in enumerate(group.grid):
+        right = group.devices[devices[-1]].drain if len(devices) * group.fingers % 2 else group.sources[row]
+        for side, net in (("left", group.sources[row]), ("right", right)):
+            lines.append(f"XDUMMY_{row + 1}_{side} {net} {net} {net} {bulk} {model} {dummy_size}")
     lines.append(f".ends {group.name}")
     return "\n".join(lines) + "\n"
 

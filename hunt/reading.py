@@ -7,15 +7,20 @@ from hunt.compiler.rules import GRID
 from hunt.kit import HuntError, check_kit
 
 
+def text(path, what, hint=""):
+    """The text of a file, or a refusal that names the file, what it should hold and, if given, what writes it."""
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise HuntError(f"{path}: cannot read the {what} ({error.strerror}){hint}") from None
+
+
 def read(path, what):
     """The table of a TOML file, or a refusal that names the file."""
     path = Path(path)
+    text_ = text(path, what)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise HuntError(f"{path}: cannot read the {what} ({error.strerror})") from None
-    try:
-        return tomllib.loads(text)
+        return tomllib.loads(text_)
     except tomllib.TOMLDecodeError as error:
         raise HuntError(f"{path}: garbled {what}: {error}") from None
 

@@ -14,7 +14,7 @@ from layout_shapes import boxes, covered
 
 LIBRARY = Path(__file__).parent.parent / "designs" / "samples" / "library.toml"
 SIGNOFF = Path(__file__).parent.parent / "signoff" / "samples.toml"
-CELLS = ["sample_rnd_w0p42_l2p1_s1", "sample_rnd_w1_l31p7_s4"]
+CELLS = ["sample_rnd_w0p42_l2p1_s1", "sample_rnd_w1_l31p7_s4", "sample_rnd_w1_l31p7_s1_h3"]
 MODEL = "sky130_fd_pr__res_generic_nd"
 
 REFUSED = [
@@ -31,6 +31,13 @@ REFUSED = [
     ((0.42, 2.1, True), "segments must be a whole number, not True"),
     (("0.42", 2.1, 1), "W must be a number of um, not '0.42'"),
     ((0.42, math.nan, 1), "L must be a number of um, not nan"),
+    ((0.42, 2.1, 1, "VSS", 0), "head_rows = 0: a head takes 1 to 4 rows of contacts"),
+    ((0.42, 2.1, 1, "VSS", 5), "head_rows = 5: a head takes 1 to 4 rows of contacts"),
+    ((0.42, 2.1, 1, "VSS", 2.0), "head_rows must be a whole number, not 2.0"),
+    ((0.42, 2.1, 1, "VSS", True), "head_rows must be a whole number, not True"),
+    ((0.42, 2.1, 1, "VSS", 1, 2), "dummies must be 0 or 1 dummy segments at each side, not 2"),
+    ((0.42, 2.1, 1, "VSS", 1, -1), "dummies must be 0 or 1 dummy segments at each side, not -1"),
+    ((0.42, 2.1, 1, "VSS", 1, True), "dummies must be 0 or 1 dummy segments at each side, not True"),
 ]
 
 ACCEPTED = [
@@ -44,6 +51,8 @@ ACCEPTED = [
 SHAPES = [((0.42, 2.1, 1), side) for side in ("top", "bottom")] + \
          [((0.42, 6.3, 3), side) for side in ("top", "bottom")] + \
          [((1.0, 31.7, 4), side) for side in ("top", "bottom")] + \
+         [((1.0, 31.7, 1, "VSS", 3, 1), side) for side in ("top", "bottom")] + \
+         [((0.42, 4.2, 2, "VSS", 4, 0), "top")] + \
          [((0.42, 4.2, 2), "top")]
 
 
@@ -81,8 +90,7 @@ def test_marker_lies_on_n_diffusion_over_every_segment_and_dummy(args, side):
     checked = resistor.check("sample_rnd", *args)
     cell = resistor.build(checked, side).cell
     markers = boxes(cell, r.DIFFRES)
-    dummies = 2 if checked.segments > 1 else 0
-    assert len(markers) == checked.segments + dummies
+    assert len(markers) == checked.segments + 2 * checked.dummies
     for x0, y0, x1, y1 in markers:
         assert covered(cell, r.DIFF, (x0, y0, x1, y1))
         assert covered(cell, r.NSDM, (x0, y0, x1, y1))
@@ -137,9 +145,55 @@ def test_unknown_side_refused():
         resistor.build(checked, side="left")
 
 
+@pytest.mark.parametrize("segments, dummies, expected", [(1, None, 0), (2, None, 1), (1, 1, 1), (4, 0, 0)])
+def test_dummies_follow_the_fold_unless_told(segments, dummies, expected):
+    assert resistor.check("sample_rnd", 0.42, 2.1 * segments, segments, dummies=dummies).dummies == expected
+
+
+@pytest.mark.parametrize("rows", [1, 2, 3, 4])
+def test_each_head_has_its_rows_of_contacts_on_diffusion(rows):
+    checked = resistor.check("sample_rnd", 1.0, 31.7, 1, head_rows=rows, dummies=1)
+    cell = resistor.build(checked).cell
+    markers = boxes(cell, r.DIFFRES)
+    active = [box for box in markers if box[0] == resistor.plan(checked).columns[1]]
+    assert len(active) == 1
+    x0, y0, x1, y1 = active[0]
+    assert y1 - y0 == 31700
+    low, high = resistor.plan(checked).diff_y
+    inside = lambda box: x0 <= box[0] and box[2] <= x1 and low <= box[1] and box[3] <= high
+    licons = [box for box in boxes(cell, r.LICON) if inside(box)]
+    # three licons across 1 um (0.88 um inside the diffusion's enclosure), in rows, at both heads
+    heads = {}
+    for box in licons:
+        heads.setdefault(box[1] < y0, set()).add(box[1])
+    assert [len(heads[end]) for end in (True, False)] == [rows, rows]
+    assert len({box[0] for box in licons}) == 3
+    assert len(licons) == 2 * 3 * rows
+    for box in licons:
+        assert covered(cell, r.DIFF, box)
+        assert box[3] <= y0 or box[1] >= y1      # never under the body's marker
+    mcons = [box for box in boxes(cell, r.MCON) if inside(box)]
+    assert len({box[1] for box in mcons}) == 2 * rows
+    assert checked.head == 2 * r.LICON_5C + rows * r.LICON_1 + (rows - 1) * r.LICON_2
+
+
+@pytest.mark.parametrize("width, lead", [(0.42, 420), (1.0, 1000), (3.0, 3000), (0.25, None)])
+def test_the_lead_is_as_wide_as_a_segment(width, lead):
+    if lead is None:
+        with pytest.raises(HuntError, match="below the kit's"):
+            resistor.check("sample_rnd", width, 2.1, 1)
+        return
+    checked = resistor.check("sample_rnd", width, 2.1, 1)
+    assert checked.lead_width == max(lead, resistor.p.METAL_COLUMN)
+    part = resistor.build(checked)
+    b = part.exits[1]
+    column = (b.x - checked.lead_width // 2, part.exits[0].y, b.x + checked.lead_width // 2, part.exits[0].y)
+    assert covered(part.cell, r.MET1, column)
+
+
 # LIBRARY
 
-def test_library_writes_both_cells(tmp_path):
+def test_library_writes_every_resistor_cell(tmp_path):
     written = samples.write_library(LIBRARY, tmp_path)
     names = [path.stem for path in written]
     for name in CELLS:

@@ -151,3 +151,44 @@ def test_array_exits_meet_the_part_contract(device, ring, side):
         assert not touches(part.cell, rules.MET2, (item.x - 300, low, item.x + 300, high)), item
     xs = sorted(item.x for item in part.exits)
     assert min(b - a for a, b in zip(xs, xs[1:])) >= 760
+
+
+# ONE-FINGER UNITS AND DUMMIES OFF THE RING
+
+def describe_single(units, source="S", fingers=1):
+    device = {"name": "M", "units": units, "drain": "D", "gate": "G", "source": source}
+    return groups.parse({"kit": "sky130A", "name": "single", "device": "nfet_01v8_lvt", "finger_w": 2.0, "l": 0.5,
+                         "fingers": fingers, "rows": 1, "ring": "VSS", "devices": [device]})
+
+
+@pytest.mark.parametrize("units, nets", [
+    (1, ["S", "S", "D", "D"]),
+    (2, ["S", "S", "D", "S", "S"]),
+    (3, ["S", "S", "D", "S", "D", "D"]),
+])
+def test_one_finger_units_alternate_source_and_drain(units, nets):
+    row = tiler.plan(describe_single(units)).rows[0]
+    assert [contact.net for contact in row.contacts] == nets
+
+
+@pytest.mark.parametrize("units, right", [(1, "D"), (2, "S"), (3, "D")])
+def test_every_dummy_is_shorted_in_the_netlist(units, right):
+    from hunt import netlist
+    lines = [line for line in netlist.array_subckt(describe_single(units), "test").splitlines()
+             if line.startswith("XDUMMY")]
+    assert [line.split()[1:5] for line in lines] == [["S", "S", "S", "VSS"], [right, right, right, "VSS"]]
+
+
+@pytest.mark.parametrize("units", [1, 2, 3])
+def test_a_dummy_off_the_ring_has_its_gate_on_its_outer_contact(units):
+    plan = tiler.plan(describe_single(units))
+    cell = tiler.draw(plan)
+    row = plan.rows[0]
+    half = rules.VIA_1A // 2
+    for contact, x in ((row.contacts[0], plan.gate_x[0]), (row.contacts[-1], plan.gate_x[-1])):
+        # met1 from the contact's column over to the dummy's poly contact, at the bar
+        y = row.bar_y + (rules.LICON_1 + 2 * rules.LICON_8A) // 2
+        left, right = sorted((contact.x, x + plan.group.length // 2))
+        assert covered(cell, rules.MET1, (left - half, y - half, right + half, y + half))
+        track = next(track.y for track in row.tracks if track.net == contact.net)
+        assert covered(cell, rules.MET1, (contact.x - half, track, contact.x + half, y))

@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 from hunt import reading
-from hunt.kit import HuntError
+from hunt.kit import UNIT_FINGER_W_UM, HuntError, device_type
 from hunt.compiler import group as groups
 from hunt.compiler import primitives as p
 from hunt.compiler import resistor as resistors
@@ -17,10 +17,12 @@ from hunt.compiler.part import SIDES
 
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 BLOCK_KEYS = {"kit", "name", "ports", "tracks", "rings", "part", "net"}
-PART_KEYS = {"name", "at", "exits", "group", "resistor", "device"}
-KINDS = ("group", "resistor", "device")
+PART_KEYS = {"name", "at", "exits", "group", "resistor", "device", "devices", "rows", "columns", "pattern",
+             "segments", "head_rows", "dummies"}
+KINDS = ("group", "resistor", "device", "devices")
+SIZED_KEYS = {"devices": {"rows", "columns", "pattern"}, "resistor": {"segments", "head_rows", "dummies"}}
 DEVICE_KEYS = {"device", "w", "l", "fingers", "units", "drain", "gate", "source", "ring", "substrate"}
-RESISTOR_KEYS = {"w", "l", "segments"}
+RESISTOR_KEYS = {"w", "l", "segments", "head_rows", "dummies"}
 
 # PLAN, nm
 TRACK_WIDTH = 400            # met3 tracks of the channels
@@ -74,14 +76,28 @@ class Block:
 
 # READING AND CHECKS
 
-def load(path):
-    """Read and check a block description; nothing is drawn or written."""
+def load(path, size=None):
+    """Read and check a block description; nothing is drawn or written. Parts that name devices take their
+    sizes, unit counts and nets from the size file."""
     path = Path(path)
     data = reading.read(path, "block description")
+    sized = None
+    if size is not None:
+        from hunt.sizer import cdu
+        devices, topology, design, _ = cdu.read_size(size)
+        sized = Sized(Path(size), devices, topology, design)
     try:
-        return parse(data, path)
+        return parse(data, path, sized)
     except HuntError as error:
         raise HuntError(f"{path}: {error}") from None
+
+
+@dataclass(frozen=True)
+class Sized:
+    path: object
+    devices: dict            # name: the sizer's device
+    topology: object
+    design: object
 
 
 def _name(value, what):
@@ -90,7 +106,7 @@ def _name(value, what):
     return value
 
 
-def parse(data, path):
+def parse(data, path, sized=None):
     reading.check_header(data, BLOCK_KEYS, "block")
     name = _name(reading.take(data, "name", str, "block"), "block name")
 
@@ -108,7 +124,7 @@ def parse(data, path):
     entries = reading.take(data, "part", list, "block")
     if not entries:
         raise HuntError("block has no parts")
-    parts = [_parse_part(entry, number, name, ring_p, path.parent) for number, entry in enumerate(entries)]
+    parts = [_parse_part(entry, number, name, ring_p, path.parent, sized) for number, entry in enumerate(entries)]
     names = [spec.name for spec in parts]
     twice = sorted({item for item in names if names.count(item) > 1})
     if twice:
@@ -146,7 +162,7 @@ def parse(data, path):
                  ring_n=ring_n, parts=tuple(parts), nets=tuple(nets))
 
 
-def _parse_part(entry, number, block_name, ring_p, folder):
+def _parse_part(entry, number, block_name, ring_p, folder, sized):
     where = f"part {number + 1}"
     if not isinstance(entry, dict):
         raise HuntError(f"{where} is not a table")
@@ -169,8 +185,13 @@ def _parse_part(entry, number, block_name, ring_p, folder):
     if len(kinds) != 1:
         raise HuntError(f"{where} needs exactly one of {', '.join(KINDS)}")
     kind = kinds[0]
+    misplaced = sorted(set(entry) & (SIZED_KEYS["devices"] | SIZED_KEYS["resistor"])) if kind != "devices" else []
     try:
-        if kind == "group":
+        if kind == "devices":
+            kind, value = _parse_sized(entry, f"{block_name}_{name}", ring_p, sized)
+        elif misplaced:
+            raise HuntError(f"'{misplaced[0]}' is for a part that names its devices in the size file")
+        elif kind == "group":
             value = groups.load(folder / reading.take(entry, "group", str, where))
         elif kind == "resistor":
             value = _parse_resistor(entry["resistor"], f"{block_name}_{name}", ring_p)
@@ -181,6 +202,73 @@ def _parse_part(entry, number, block_name, ring_p, folder):
     return PartSpec(name=name, column=at[0], row=at[1], side=side, kind=kind, value=value)
 
 
+def _parse_sized(entry, cell_name, ring_p, sized):
+    """A part whose devices are the topology's, sized by the size file: an array of transistors, or a resistor."""
+    names = entry["devices"]
+    if not isinstance(names, list) or not names or not all(isinstance(item, str) for item in names):
+        raise HuntError("'devices' must list the names of the topology's devices")
+    if sized is None:
+        raise HuntError(f"devices {', '.join(names)} take their sizes from a size file, and none was given: "
+                        "lay the block out with 'hunt layout BLOCK' after 'hunt size BLOCK'")
+    elements = [sized.topology.element(item) for item in names]
+    if len(set(names)) != len(names):
+        raise HuntError("a device is named twice")
+    # the p-tap rings of resistors and nfet arrays are on their body net, in the block's one substrate
+    for element in elements:
+        body = element.nodes[-1]
+        if (element.is_resistor or element.is_transistor and device_type(element.model).polarity == "n") \
+                and body != ring_p:
+            raise HuntError(f"{element.name}'s body is on {body} in the topology, but the block's p-tap ring, "
+                            f"the substrate, is on {ring_p}")
+
+    if any(element.is_resistor for element in elements):
+        extra = sorted(set(entry) & SIZED_KEYS["devices"])
+        if len(elements) != 1 or extra:
+            raise HuntError("a resistor is a part of its own, with segments and no rows, columns or pattern")
+        resistor = sized.design.resistors.get(names[0].lower())
+        if resistor is None:
+            raise HuntError(f"{sized.design.path} gives no size for the resistor {names[0]}")
+        return "resistor", resistors.check(cell_name, float(resistor["w"]), float(resistor["l"]),
+                                           reading.take(entry, "segments", int, "resistor"), ring=ring_p,
+                                           **_resistor_options(entry))
+    for key in sorted(SIZED_KEYS["resistor"]):
+        if key in entry:
+            raise HuntError(f"'{key}' is for a resistor")
+    if any(not element.is_transistor for element in elements):
+        raise HuntError("an array holds transistors only")
+
+    devices = [sized.devices[item] for item in names]
+    first = devices[0]
+    for device in devices[1:]:
+        for what, mine, theirs in (("model", device.element.model, first.element.model), ("L", device.l, first.l),
+                                   ("finger count", device.fingers, first.fingers),
+                                   ("bulk", device.element.nodes[3], first.element.nodes[3])):
+            if mine != theirs:
+                raise HuntError(f"{first.name} and {device.name} differ in {what} ({theirs}, {mine}): "
+                                "the devices of one array need the same model, L, finger count and bulk")
+    total = sum(device.units for device in devices)
+    if "rows" in entry and "columns" in entry:
+        raise HuntError("give rows or columns, not both")
+    if "columns" in entry:
+        columns = reading.take(entry, "columns", int, "part")
+        if columns < 1 or total % columns:
+            raise HuntError(f"{total} units do not fill rows of {columns} units")
+        rows = total // columns
+    else:
+        rows = entry.get("rows", 1)
+    kind = device_type(first.element.model)
+    description = {
+        "kit": "sky130A", "name": cell_name, "device": first.element.model.removeprefix("sky130_fd_pr__"),
+        "finger_w": UNIT_FINGER_W_UM, "l": float(first.l), "fingers": first.fingers, "rows": rows,
+        "ring": first.element.nodes[3], "pattern": entry.get("pattern", "common-centroid"),
+        "devices": [{"name": device.name, "units": device.units, "drain": device.element.nodes[0],
+                     "gate": device.element.nodes[1], "source": device.element.nodes[2]} for device in devices],
+    }
+    if kind.polarity == "p":
+        description["substrate"] = ring_p
+    return "group", groups.parse(description)
+
+
 def _parse_resistor(data, cell_name, ring):
     if not isinstance(data, dict):
         raise HuntError("'resistor' must be a table with w, l and segments")
@@ -189,7 +277,12 @@ def _parse_resistor(data, cell_name, ring):
         raise HuntError(f"unknown key '{extra[0]}' for a resistor")
     return resistors.check(cell_name, reading.take(data, "w", float, "resistor"),
                            reading.take(data, "l", float, "resistor"),
-                           reading.take(data, "segments", int, "resistor"), ring=ring)
+                           reading.take(data, "segments", int, "resistor"), ring=ring, **_resistor_options(data))
+
+
+def _resistor_options(data):
+    """A resistor's optional head_rows and dummies, checked by the primitive."""
+    return {key: data[key] for key in ("head_rows", "dummies") if key in data}
 
 
 def _parse_device(data, cell_name):

@@ -31,7 +31,7 @@ class Group:
     rows: int
     ring: str              # the bulk ring's net
     substrate: str         # a pfet array's p-tap ring outside its well; the ring net of an nfet array
-    source: str            # shared by every device, the ring net or a tail node
+    sources: tuple         # source net of each row, bottom row first
     devices: tuple
     grid: tuple            # rows of device indices, bottom row first
     ports: tuple
@@ -39,6 +39,13 @@ class Group:
     @property
     def unit_w(self):
         return self.finger_w * self.fingers
+
+    @property
+    def source(self):
+        """The source net that every row shares."""
+        if len(set(self.sources)) != 1:
+            raise HuntError(f"group {self.name} has rows on the sources {', '.join(dict.fromkeys(self.sources))}")
+        return self.sources[0]
 
     def device(self, name):
         return next(device for device in self.devices if device.name == name)
@@ -70,8 +77,8 @@ def parse(data):
     width_um = _take(data, "finger_w", float)
     check_size(width_um, length_um)
     fingers = _take(data, "fingers", int)
-    if fingers < 2 or fingers % 2:
-        raise HuntError(f"fingers = {fingers}: a unit needs an even number of fingers, so that units share sources")
+    if fingers < 1:
+        raise HuntError(f"fingers = {fingers}: a unit needs at least one finger")
     rows = _take(data, "rows", int)
     if rows < 1:
         raise HuntError(f"rows = {rows}: an array needs at least one row")
@@ -119,10 +126,6 @@ def parse(data):
     names = [device.name for device in devices]
     if len(set(names)) != len(names):
         raise HuntError("two devices have the same name")
-    sources = list(dict.fromkeys(device.source for device in devices))
-    if len(sources) > 1:
-        raise HuntError(f"the devices' sources are on {', '.join(sources)}: neighbouring units share a source, "
-                        "so every device of an array needs the same source net")
     keys = [device.key for device in devices]
     if len(set(keys)) != len(keys):
         raise HuntError("two devices have the same key")
@@ -130,7 +133,9 @@ def parse(data):
     counts = [device.units for device in devices]
     pattern = data.get("pattern", "common-centroid")
     if isinstance(pattern, str):
-        if pattern == "common-centroid":
+        if pattern == "common-centroid" and len({device.source for device in devices}) > 1:
+            grid = nested([device.source for device in devices], counts, rows)
+        elif pattern == "common-centroid":
             grid = common_centroid(counts, rows)
         elif pattern == "interdigitated":
             grid = interdigitated(counts, rows)
@@ -141,6 +146,17 @@ def parse(data):
     else:
         raise HuntError("pattern must be a name or a list of row strings")
 
+    # neighbouring units share a source, and with an odd finger count a drain too
+    for index, row in enumerate(grid):
+        found = list(dict.fromkeys(devices[device].source for device in row))
+        if len(found) > 1:
+            raise HuntError(f"row {index + 1} holds units on the sources {', '.join(found)}: neighbouring units "
+                            "share their source, so every device of a row needs the same source net")
+        if fingers % 2 and len(set(row)) > 1:
+            raise HuntError(f"row {index + 1} holds units of {len(set(row))} devices with {fingers} fingers each: "
+                            "with an odd finger count neighbouring units share a drain, so a row holds one device")
+    sources = tuple(devices[row[0]].source for row in grid)
+
     rails = list(dict.fromkeys([ring, substrate]))
     every_net = dict.fromkeys(net for device in devices for net in (device.gate, device.drain, device.source))
     nets = [net for net in every_net if net not in rails]
@@ -150,7 +166,7 @@ def parse(data):
 
     return Group(name=name, kit=data["kit"], device_type=kind, finger_w=reading.to_nm(width_um, "W"),
                  length=reading.to_nm(length_um, "L"), fingers=fingers, rows=rows, ring=ring, substrate=substrate,
-                 source=sources[0], devices=tuple(devices), grid=grid, ports=tuple(ports))
+                 sources=sources, devices=tuple(devices), grid=grid, ports=tuple(ports))
 
 
 # PATTERNS
@@ -193,6 +209,33 @@ def common_centroid(counts, rows):
     if total % 2:
         slots[total // 2] = odd[0]
     return tuple(tuple(slots[row * columns:(row + 1) * columns]) for row in range(rows))
+
+
+def nested(sources, counts, rows):
+    """Common centroid for devices on more than one source net. The devices of each source fill whole rows of
+    their own, which nest around the array's middle, the fewest units innermost; each set is common-centroid
+    in its rows, and every set but the innermost is split evenly above and below the sets inside it."""
+    columns = _columns(counts, rows)
+    order = list(dict.fromkeys(sources))
+    members = {net: [index for index, source in enumerate(sources) if source == net] for net in order}
+    order.sort(key=lambda net: sum(counts[index] for index in members[net]))
+    below, above = [], []
+    for depth, net in enumerate(order):
+        total = sum(counts[index] for index in members[net])
+        if total % columns:
+            raise HuntError(f"the {total} units on the source {net} do not fill rows of {columns} units")
+        height = total // columns
+        if depth and height % 2:
+            raise HuntError(f"the {total} units on the source {net} fill {height} rows, which do not split evenly "
+                            f"above and below the rows nearer the middle")
+        local = common_centroid([counts[index] for index in members[net]], height)
+        local = [tuple(members[net][slot] for slot in row) for row in local]
+        if depth == 0:
+            below = local
+        else:
+            below = local[:height // 2] + below
+            above = above + local[height // 2:]
+    return tuple(below + above)
 
 
 def interdigitated(counts, rows):

@@ -21,7 +21,7 @@ KINDS = {
     "tap": {"doping", "length"},
     "ring": {"doping", "inner"},
     "vias": set(),
-    "resistor": {"w", "l", "segments"},
+    "resistor": {"w", "l", "segments", "head_rows", "dummies"},
 }
 LIBRARY_KEYS = {"kit", "groups", "blocks", "cell"}
 VIA_TOPS = {"met1": (r.MET1_LABEL, r.MET1_PIN), "met2": (r.MET2_LABEL, r.MET2_PIN),
@@ -135,7 +135,8 @@ def _parse_kind(entry, name, where):
         width_um = reading.take(entry, "w", float, where)
         length_um = reading.take(entry, "l", float, where)
         segments = reading.take(entry, "segments", int, where)
-        checked = resistors.check(name, width_um, length_um, segments)
+        options = {key: entry[key] for key in ("head_rows", "dummies") if key in entry}
+        checked = resistors.check(name, width_um, length_um, segments, **options)
         return Sample(name, kind, resistor=checked)
 
     return Sample(name, kind)

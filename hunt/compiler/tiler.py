@@ -139,18 +139,19 @@ class Array:
 def _plan_row(group, index, base, gate_x, diff_x0, pitch):
     row = group.grid[index]
     fingers = group.fingers
-    source = group.source
+    source = group.sources[index]
     y0 = base + p.TAP_WIDTH + TAP_TO_DIFF
     y1 = y0 + group.finger_w
     owners = (None,) + tuple(device for device in row for _ in range(fingers)) + (None,)
 
-    # sources and drains
+    # sources and drains alternate; each dummy has its inner neighbour's net on both sides
     contacts = []
+    last = len(gate_x) - 1
     for j in range(len(gate_x) + 1):
         x = diff_x0 + j * pitch + p.SD_WIDTH // 2
-        is_drain = 0 < j < len(gate_x) and ((j - 1) % fingers) % 2 == 1
-        if is_drain:
-            contacts.append(Contact(x, group.devices[owners[j]].drain, "drain"))
+        inner = min(max(j, 1), last)
+        if (inner - 1) % 2 == 1:
+            contacts.append(Contact(x, group.devices[owners[inner - 1]].drain, "drain"))
         else:
             contacts.append(Contact(x, source, "source"))
 
@@ -248,14 +249,19 @@ def _draw_row(cell, plan, row):
         y = track_y[("gate", group.devices[index].gate)]
         p.rect(cell, r.MET1, box[0], box[1], box[2], y + r.VIA_1A // 2 + r.VIA_5A)
         p.via1(cell, centre, y)
-    for side, x in (("left", plan.gate_x[0]), ("right", plan.gate_x[-1])):
+    for side, x, outer in (("left", plan.gate_x[0], row.contacts[0]), ("right", plan.gate_x[-1], row.contacts[-1])):
         p.rect(cell, r.POLY, x, row.bar_y, x + length, bar_top)
         box = p.poly_contact(cell, x + length // 2, row.bar_y)
-        # the dummy's gate joins the ring beside it
-        if side == "left":
+        # A dummy's gate joins its diffusion's net, so that LVS sees it shorted and drops it: the ring beside it,
+        # or else the outer contact's column, carried up to the bar.
+        if outer.net == group.ring and side == "left":
             p.rect(cell, r.MET1, inner_x0 - p.TAP_WIDTH // 2, box[1], box[2], box[3])
-        else:
+        elif outer.net == group.ring:
             p.rect(cell, r.MET1, box[0], box[1], inner_x1 + p.TAP_WIDTH // 2, box[3])
+        else:
+            y = track_y[(outer.role, outer.net)]
+            p.rect(cell, r.MET1, outer.x - half, y, outer.x + half, box[3])
+            p.rect(cell, r.MET1, min(outer.x - half, box[0]), box[1], max(outer.x + half, box[2]), box[3])
 
     # met2 tracks from the channel across the row, past a via on the last contact
     end = diff_x1 - p.SD_WIDTH // 2 + r.VIA_1A // 2 + r.MET2_5

@@ -1,0 +1,10 @@
+kit = "sky130A"
+name = "biasgen"
+ports = ["vdd", "vss", "iout"]
+tracks = 10
+rings = { p = "vss", n = "vdd" }
+
+[[part]]
+name = "mirror"
+devices = ["PA", "PB"]
+at = [0, 0

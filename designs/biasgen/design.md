@@ -204,8 +204,55 @@ These ran once in ngspice outside CI, on the generated netlist, with the dc and 
 | fs, 85 C, 1.14 V | 10.562 | 23.93 | 3.97 | 1.33, 0 |
 | sf, 85 C, 1.14 V | 10.493 | 23.24 | 0.01 | 1.84, 0 |
 
+## Layout
+
+![The generator as HUNT draws it](../../doc/layout/biasgen.png)
+
+`hunt layout biasgen` draws the block from its placement file, `layout.toml`, and the size file, `build/size/biasgen.json`. The placement file names the topology's devices in each part and gives positions and nets only. Every size, unit count and device net comes from the size file and the topology, so a re-size reaches the layout without an edit (`tests/test_biasgen_layout.py` lays the block out from size files with MO at 120 units and M1 at 40 and counts the gates in the GDS and the units in the netlist).
+
+| part | devices | drawn as |
+| --- | --- | --- |
+| pair | M1, M2, MO | one common-centroid array of 340 units in 17 rows of 20, M1's 20 units on the middle row with its own source (VSS), and M2's and MO's 160 each on the rows above and below, split evenly; a dummy at each row end; its p-tap ring |
+| R1 | R1 | one straight segment, 1 by 31.7 um, between two dummy segments, three rows of three contacts in each head, in its p-tap ring, beside the pair |
+| mirror | PA, PB | a common-centroid array of 2 and 2 units in one row, with a dummy at each end, in its n-well and rings |
+| SK, SU, SD1 to SD4 | one device each | a one-row array of its unit, with a dummy at each end |
+
+Every dummy's gate is tied to its own diffusion's net, so LVS drops it as a shorted device. The router joins the parts on ten met3 tracks. The block has an n-tap ring on VDD in its own n-well and a p-tap ring on VSS outside it. The cell is 202.6 by 140.6 um, and signoff's lvs figure gives 28,475 um2.
+
+`signoff run signoff/biasgen.toml` ends with SIGNOFF PASS: lock, drc (KLayout's deck and Magic's full rules), lvs, pex, rebuilt and spec, with every row at every locked corner and ramp and over the mismatch samples on the extracted netlist (signoff's default extraction, with the capacitance of wires and no wire resistance). Its spec group took 80 s of that run on 4 cores here. Over signoff's 30 samples at tt, IOUT on the extracted netlist runs from 9.94 to 10.38 uA (the schematic's run gave 10.02 to 10.47 uA; the extracted netlist lists its devices in another order, so each sample draws other values), and over 10 samples at tt the 1 us and 1 ms ramps settle within 1.70 us.
+
+### Extracted against schematic
+
+`make biasgen-compare`, run by CI after the generator's sign-off, runs the dc and start-up benches on the schematic (`signoff sim signoff/biasgen.toml dc startup --schematic --samples 0`) and sets the extracted figures of signoff's report beside them (`hunt compare biasgen`, into `build/compare/biasgen.md`). The table is from that run on this layout.
+
+| corner | IOUT sch. (uA) | IOUT ext. (uA) | supply sch. (uA) | supply ext. (uA) | 1 us ramp sch. / ext. (us) | 10 us ramp sch. / ext. (us) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 10.160 | 10.161 | 23.63 | 23.63 | 1.32 / 1.67 | 0 / 0 |
+| ss_cold | 8.988 | 8.986 | 20.38 | 20.37 | 2.42 / 2.86 | 1.16 / 1.60 |
+| ss_hot | 9.910 | 9.909 | 21.84 | 21.84 | 1.83 / 2.23 | 0.15 / 0.64 |
+| ff_hot | 11.432 | 11.435 | 27.00 | 27.01 | 0.94 / 1.20 | 0 / 0 |
+| ff_cold | 10.480 | 10.481 | 26.69 | 26.70 | 0.96 / 1.18 | 0 / 0 |
+| sf_cold | 9.534 | 9.534 | 21.87 | 21.86 | 2.63 / 3.05 | 1.42 / 1.85 |
+| fs_cold | 9.590 | 9.590 | 22.51 | 22.52 | 1.42 / 1.66 | 0 / 0 |
+
+The 100 us and 1 ms ramps settle at 0 on both netlists at every corner. The comparison's two limits are met: IOUT at tt 0.0% apart against 2%, and the start-up at sf_cold, the slowest corner (1 ms ramp, ties broken by the 1 us ramp), 0 us on both against 20% of the 1 us time step. The short ramps settle 0.2 to 0.5 us later on the extracted netlist, which adds the wiring's capacitance, mostly on the pair's gate line, still far inside the 20 us row.
+
+### Wire and contact resistance
+
+Signoff's extraction carries no wire resistance. The same layout extracted with it (`signoff extract signoff/biasgen_wires.toml biasgen`, Magic's "rc") gives, with the dc bench at tt (`hunt wires biasgen`, in `make biasgen-compare`), 9.533 uA against the schematic's 10.160 uA, 6.2% low, and the comparison's third limit (2%) is missed: `hunt:compare:biasgen:iref_tt_wires` stands in `signoff/pending`. The current is set by IOUT x R1 across R1, so any resistance in series with R1's body, on either side, lowers it. Node voltages of that run at tt (an operating point with every node printed, read here once, outside CI) put the loss in R1's two heads. Magic's sky130A rules give each licon on n-diffusion 185 ohm. The first row of three licons and the diffusion between it and the body come to 144 ohm in the extracted netlist, the two rows behind it to 738 ohm in parallel with it, about 120 ohm a head. From M2's sources to the body's upper end the drop is 2.36 mV and from the body's lower end to M1's sources 1.81 mV, against 70.12 mV across the body at 18.75 uA, so the series resistance is 223 ohm, 6.0% of R1. Three layouts were tried:
+
+| layout of R1 | IOUT at tt, rc extraction (uA) | against the schematic | where the series resistance sits |
+| --- | --- | --- | --- |
+| four segments of 7.925 um joined on met1 above the pair, one row of three licons a head | 8.414 | -17.2% | 2.74 mV in each of three joins (two heads each, 163 ohm), 1.85 mV on the rs side, 1.42 mV on the VSS side, against 62.0 mV across the body at 16.8 uA |
+| one straight segment between dummies, three rows a head, beside the pair (the layout drawn) | 9.533 | -6.2% | 2.36 mV and 1.81 mV at the two ends, against 70.12 mV |
+| R1 3 um wide and 94 um long (the same 3.74 kohm at tt), for a third of the heads' resistance | not drawn | | the sizer refuses it: PA at 0.984 uA per um at ss_cold, and IOUT over the corners widens from 8.99 to 11.43 uA (1.27 times) to 8.71 to 11.83 uA (1.36 times), because the kit's width tolerance of this resistor moves against its sheet resistance between the res levels, which a narrow body turns into a partial cancellation |
+
+A hand figure holds the ngspice result: in weak inversion IOUT goes as 1 / R, so 223 ohm in series with 3.74 kohm gives 10.160 x 3740 / 3963 = 9.588 uA against 9.533 uA (0.6% apart), and in the first layout 685 ohm gives 8.587 uA against 8.414 uA (2.1% apart). A factor of two in the extracted resistance would move either figure by 6% or more.
+
+The same netlist at three more corners, run once outside CI with the dc bench, gives 8.409 uA at ss_cold (6.4% under the extracted 8.986 uA), 8.891 uA at sf_cold (6.7% under 9.534) and 10.746 uA at ff_hot (6.0% under 11.435), all inside the iref row's 7 to 14 uA; the other corners were not run. The bias window is another matter. Its low end binds at ss_cold with 3 sigma, where the sizer's 8.995 uA less 4.98% leaves 1.91 uA of IB1 (the bias window section); 8.409 uA less the same 4.98% is 7.990 uA, under the window's 8.000 uA at k = 3.5. So with the resistance of its heads the generator misses the window's low end by about 0.01 uA, and the generator's next step is that the sizer counts R1's heads (their resistance at each corner, from the kit's contact resistance and the head's contacts) and R1's body is shortened by as much, or the heads are drawn wider than the body with more contacts. Neither is done here.
+
 ## Misses
 
 - The weak-inversion hand figure n UT ln(K) / R reads the core 13% low at tt (above), over the 10% that `test_the_ptat_current_matches_n_ut_ln_k_over_r_at_tt` allows, so that test is a strict expected failure.
 - The kit models no mismatch of the n-diffusion resistor, so neither the prediction nor the Monte Carlo runs see it. The chosen core needs no matched resistor.
-- The layout is not drawn. Every row of `signoff/biasgen.toml` holds on the schematic only, as its ROW/schematic item.
+- With the resistance of wires and contacts, IOUT at tt is 6.2% under the schematic's (the layout section), against the comparison's 2%; the sizer does not count R1's heads yet (`hunt:compare:biasgen:iref_tt_wires`).
