@@ -235,7 +235,7 @@ Every dummy's gate is tied to its own diffusion's net, so LVS drops it as a shor
 | sf_cold | 9.534 | 9.534 | 21.87 | 21.86 | 2.63 / 3.05 | 1.42 / 1.85 |
 | fs_cold | 9.590 | 9.590 | 22.51 | 22.52 | 1.42 / 1.66 | 0 / 0 |
 
-The 100 us and 1 ms ramps settle at 0 on both netlists at every corner. The comparison's two limits are met: IOUT at tt 0.0% apart against 2%, and the start-up at sf_cold, the slowest corner (1 ms ramp, ties broken by the 1 us ramp), 0 us on both against 20% of the 1 us time step. The short ramps settle 0.2 to 0.5 us later on the extracted netlist, which adds the wiring's capacitance, mostly on the pair's gate line, still far inside the 20 us row.
+The 100 us and 1 ms ramps settle at 0 on both netlists at every corner. The comparison's limits on signoff's extraction are met: IOUT at tt 0.0% apart against 2%, and the start-up at sf_cold, the slowest corner (1 ms ramp, ties broken by the 1 us ramp), 0 us on both against 20% of the 1 us time step. The short ramps settle 0.2 to 0.5 us later on the extracted netlist, which adds the wiring's capacitance (where it sits was not looked at), still far inside the 20 us row.
 
 ### Wire and contact resistance
 
